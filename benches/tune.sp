@@ -1,0 +1,47 @@
+* tune: ring frequency and swing at both tuning ends
+
+* ------------------------------------------------------------------------------
+* Bench
+* ------------------------------------------------------------------------------
+
+.options num_threads=1 method=gear reltol=1e-4
+.param vdd=1.2
+
+vdd   vdd    0   {vdd}
+iref  vdd    ibias 50u
+vtun  vtsrc  0   0.2
+rtun  vtsrc  vtune 50
+ven   ensrc  0   pulse(0 {vdd} 1n 20p 20p 1 2)
+ren   ensrc  en  50
+vten  tesrc  0   0
+rten  tesrc  test_en 50
+
+xdut  vtune ibias en test_en clk_out clk_div vdd 0 hanvoc
+cload clk_out 0 50f
+cdiv  clk_div 0 10f
+
+* ------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------
+
+.control
+set wr_singlescale
+set wr_vecnames
+save xdut.p4 xdut.n4
+
+
+tran 2p 20n
+let p4 = v(xdut.p4)
+let n4 = v(xdut.n4)
+let settle = time * 0 + 8n
+wrdata tune_low.dat p4 n4 settle
+
+alter vtun dc = 1.0
+tran 2p 20n
+let p4 = v(xdut.p4)
+let n4 = v(xdut.n4)
+let settle = time * 0 + 8n
+wrdata tune_high.dat p4 n4 settle
+.endc
+
+.end

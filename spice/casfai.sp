@@ -1,0 +1,43 @@
+* ==============================================================================
+* casfai.sp
+* Cascoded flipped active inductor load, complementary form
+* ==============================================================================
+
+* The gate of M1 is a port: the ring ties it to x, the replica's opened loads
+* take it from the closed load. Parameter s scales the load by its finger count
+* (ring 1, replica 0.25), so that the replica keeps the ring's finger widths.
+
+.subckt casfai out x gate va vb2 vbx vdd vss s=1
+.param nf={4*s}
+.param ja={0.34u+(nf-1)/2*0.38u}
+.param jp={(nf-1)/2+1}
+
+* main device, l=0.2u for output resistance at 0.24 V of drain headroom
+XM1 out gate vdd vdd sg13_lv_pmos w={10u*nf} l=0.2u ng={nf}
++ as={10u*ja} ad={10u*ja} ps={2*(10u*jp+ja)} pd={2*(10u*jp+ja)}
+
+* sense device, strong inversion sets 1/gm2 near the swing resistance
+XM2 s2 vb2 y vdd sg13_lv_pmos w={2u*nf} l=0.13u ng={nf}
++ as={2u*ja} ad={2u*ja} ps={2*(2u*jp+ja)} pd={2*(2u*jp+ja)}
+
+* M2 degeneration, keeps vb2 above ground at ss and -40 C
+XRS out s2 vss rppd w=1u l={1.2u/s} b=0
+
+* common-gate cascode, gate is the tuning node va
+XM3 x va y vss sg13_lv_nmos w={3u*nf} l=0.13u ng={nf}
++ as={3u*ja} ad={3u*ja} ps={2*(3u*jp+ja)} pd={2*(3u*jp+ja)}
+
+* current source into x, about 0.4 I_tail
+XMX x vbx vdd vdd sg13_lv_pmos w={1.5u*nf} l=0.5u ng={nf}
++ as={1.5u*ja} ad={1.5u*ja} ps={2*(1.5u*jp+ja)} pd={2*(1.5u*jp+ja)}
+
+* sink at y, 0.15 V at I_tail = 0.3 mA
+XRY y vss vss rppd w=2u l={6u/s} b=0
+
+* wire estimates
+cw_out out vss {5f*s}
+cw_x   x   vss {2f*s}
+cw_y   y   vss {2f*s}
+cw_s2  s2  vss {1f*s}
+
+.ends casfai

@@ -1,0 +1,207 @@
+# ==============================================================================
+# test_ringmeas.py
+# Known-answer tests of the ring measurements
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import ringmeas  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+STEP = 1e-12
+
+
+def sine(freq, amplitude=0.2, stop=10e-9, phase=0.0):
+    time = np.arange(0, stop, STEP)
+    return time, amplitude * np.sin(2 * np.pi * freq * time + phase)
+
+
+def pulse(freq, high_share, stop=10e-9):
+    time = np.arange(0, stop, STEP)
+    return time, np.where((time * freq) % 1.0 < high_share, 1.2, 0.0)
+
+
+def write_dump(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Frequency and swing
+# ------------------------------------------------------------------------------
+
+def test_frequency_of_known_sine():
+    time, value = sine(2.5e9)
+    assert ringmeas.frequency(time, value, 1e-9) == pytest.approx(2.5e9, rel=1e-3)
+
+
+def test_frequency_needs_ten_cycles():
+    time, value = sine(0.8e9)
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.frequency(time, value, 1e-9)
+
+
+def test_flat_line_is_an_error_not_a_zero():
+    time = np.arange(0, 10e-9, STEP)
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.frequency(time, np.full_like(time, 0.96), 1e-9)
+
+
+def test_swing_is_peak_to_peak_not_amplitude():
+    time, value = sine(2.5e9, amplitude=0.2)
+    assert ringmeas.swing_pp(time, value, 1e-9) == pytest.approx(0.4, rel=1e-3)
+
+
+def test_swing_takes_the_smaller_half():
+    time, value = sine(2.5e9, amplitude=0.2)
+    value = np.where(time > 4e-9, value * 0.5, value)
+    assert ringmeas.swing_pp(time, value, 1e-9) == pytest.approx(0.2, rel=1e-2)
+
+
+# ------------------------------------------------------------------------------
+# Duty
+# ------------------------------------------------------------------------------
+
+def test_duty_of_known_pulse():
+    time, value = pulse(2.5e9, 0.40)
+    assert ringmeas.duty(time, value, 1e-9, 0.6) == pytest.approx(0.40, abs=2e-3)
+
+
+def test_duty_is_not_the_low_share():
+    time, value = pulse(2.5e9, 0.30)
+    assert ringmeas.duty(time, value, 1e-9, 0.6) < 0.5
+
+
+# ------------------------------------------------------------------------------
+# Start-up and mode
+# ------------------------------------------------------------------------------
+
+def test_startup_time_of_known_envelope():
+    enable, rise = 1e-9, 2e-9
+    time, carrier = sine(2.5e9, amplitude=1.0, stop=20e-9)
+    envelope = np.where(time < enable, 0.0, 1 - np.exp(-(time - enable) / rise))
+    value = 0.2 * envelope * carrier
+    expected = rise * np.log(10)
+    measured = ringmeas.startup_time(time, value, enable)
+    assert measured == pytest.approx(expected, abs=0.5e-9)
+
+
+def stages(lag_share, freq=2.5e9, amplitude=0.2):
+    time = np.arange(0, 10e-9, STEP)
+    waves = [amplitude * np.sin(2 * np.pi * (freq * time - index * lag_share)) for index in range(4)]
+    return time, waves
+
+
+def test_mode_intended_lag():
+    time, waves = stages(0.125)
+    ok, freq, lags = ringmeas.mode_ok(time, waves, 1e-9, (1.3e9, 5e9))
+    assert ok == 1
+    assert freq == pytest.approx(2.5e9, rel=1e-3)
+    assert lags == pytest.approx([0.125] * 3, abs=1e-3)
+
+
+def test_mode_inductive_twin_fails():
+    time, waves = stages(-0.125, freq=1.4e9)
+    ok, _, lags = ringmeas.mode_ok(time, waves, 1e-9, (1.3e9, 5e9))
+    assert ok == 0
+    assert lags == pytest.approx([0.875] * 3, abs=1e-3)
+
+
+def test_mode_out_of_band_fails():
+    time, waves = stages(0.125, freq=6e9)
+    assert ringmeas.mode_ok(time, waves, 1e-9, (1.3e9, 5e9))[0] == 0
+
+
+def test_mode_latched_gives_zero():
+    time = np.arange(0, 10e-9, STEP)
+    waves = [np.full_like(time, 0.1 * (-1) ** index) for index in range(4)]
+    assert ringmeas.mode_ok(time, waves, 1e-9, (1.3e9, 5e9))[0] == 0
+
+
+# ------------------------------------------------------------------------------
+# Worst pick, in both orders
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values", [[310.0, 420.0], [420.0, 310.0]])
+def test_worst_min_either_order(values):
+    assert ringmeas.worst(values, "min") == 310.0
+
+
+@pytest.mark.parametrize("values", [[5.1, 7.9], [7.9, 5.1]])
+def test_worst_max_either_order(values):
+    assert ringmeas.worst(values, "max") == 7.9
+
+
+def test_duty_bench_reports_the_end_farther_from_half(tmp_path):
+    for first, second in ((0.47, 0.42), (0.42, 0.47)):
+        for end, share in (("low", first), ("high", second)):
+            time, value = pulse(2.5e9, share)
+            write_dump(tmp_path / f"duty_{end}.dat", {
+                "time": time, "clk_out": value,
+                "settle": np.full_like(time, 1e-9), "half": np.full_like(time, 0.6)})
+        figures = ringmeas.bench_duty(str(tmp_path))
+        assert figures["duty_pct"] == pytest.approx(42.0, abs=0.3)
+
+
+def test_tune_bench_from_case_files(tmp_path):
+    for end, freq, amplitude in (("low", 2.0e9, 0.2), ("high", 3.5e9, 0.16)):
+        time, value = sine(freq, amplitude=amplitude / 2)
+        write_dump(tmp_path / f"tune_{end}.dat", {
+            "time": time, "p4": value, "n4": -value,
+            "settle": np.full_like(time, 1e-9)})
+    figures = ringmeas.bench_tune(str(tmp_path))
+    assert figures["f_low_ghz"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["f_high_ghz"] == pytest.approx(3.5, rel=1e-3)
+    assert figures["swing_mv"] == pytest.approx(320.0, rel=1e-2)
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.read_wrdata(str(tmp_path / "absent.dat"))
+
+
+def test_garbled_case_fails():
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.read_wrdata(os.path.join(CASES, "ringmeas_garbled.dat"))
+
+
+def test_short_row_case_fails():
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.read_wrdata(os.path.join(CASES, "ringmeas_short_row.dat"))
+
+
+def test_missing_vector_fails(tmp_path):
+    time, value = sine(2.5e9)
+    write_dump(tmp_path / "tune_low.dat", {"time": time, "p4": value})
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.bench_tune(str(tmp_path))
+
+
+def test_cli_exit_code_on_missing_dump(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert ringmeas.main(["ringmeas.py", "startup"]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [(2.50e9, 2.60e9, 2.40e9), (2.40e9, 2.60e9, 2.50e9)])
+def test_supply_bench_takes_the_largest_shift(tmp_path, order):
+    shifts = dict(zip(("0.2", "0.6", "1.0"), order))
+    for tuning, high in shifts.items():
+        for supply, freq in (("low", 2.0e9), ("high", high)):
+            time, value = sine(freq, amplitude=0.1)
+            write_dump(tmp_path / f"supply_{tuning}_{supply}.dat", {
+                "time": time, "p4": value, "n4": -value, "settle": np.full_like(time, 1e-9)})
+    figures = ringmeas.bench_supply(str(tmp_path))
+    assert figures["shift_pct"] == pytest.approx(30.0, rel=2e-3)
