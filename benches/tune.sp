@@ -30,17 +30,17 @@ set wr_vecnames
 save xdut.p4 xdut.n4
 
 
-tran 2p 20n
+tran 2p 24n
 let p4 = v(xdut.p4)
 let n4 = v(xdut.n4)
-let settle = time * 0 + 8n
+let settle = time * 0 + 12n
 wrdata tune_low.dat p4 n4 settle
 
 alter vtun dc = 1.0
-tran 2p 20n
+tran 2p 24n
 let p4 = v(xdut.p4)
 let n4 = v(xdut.n4)
-let settle = time * 0 + 8n
+let settle = time * 0 + 12n
 wrdata tune_high.dat p4 n4 settle
 .endc
 

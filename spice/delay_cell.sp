@@ -5,12 +5,12 @@
 
 .subckt delay_cell inp inn outp outn tailg tsrc va vb2 vbx vdd vss
 
-* input pair, wide for gm/ID near 19 at typical
-XMA outn inp tail vss sg13_lv_nmos w=48u l=0.13u ng=4 as=10.9p ad=10.9p ps=61.8u pd=61.8u
-XMB outp inn tail vss sg13_lv_nmos w=48u l=0.13u ng=4 as=10.9p ad=10.9p ps=61.8u pd=61.8u
+* input pair, gm/ID near 17 at typical
+XMA outn inp tail vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
+XMB outp inn tail vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
 
-* tail, sixteen units of w=4u l=0.5u, source through the enable switch
-XMT tail tailg tsrc vss sg13_lv_nmos w=64u l=0.5u ng=8 as=13.4p ad=13.4p ps=75.3u pd=75.3u
+* tail, sixteen 4u fingers of the itail unit, source through the enable switch
+XMT tail tailg tsrc vss sg13_lv_nmos w=64u l=0.5u ng=16 as=12.8p ad=12.8p ps=74.4u pd=74.4u
 
 * loads
 XLP outp xp xp va vb2 vbx vdd vss casfai

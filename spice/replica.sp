@@ -19,7 +19,7 @@ XSC oc itail vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.1u pd
 
 * opened loads at 3 I_tail/4 and I_tail/4, M1 gate held at xc
 XLH oh xh xc va vb2 vbx vdd vss casfai s=0.25
-XSH oh itail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=3.18p ad=3.18p ps=19.1u pd=19.1u
+XSH oh itail vss vss sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
 XLL ol xl xc va vb2 vbx vdd vss casfai s=0.25
 XSL ol itail vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

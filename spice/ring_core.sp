@@ -34,7 +34,7 @@ XIP enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 
 * I_tail/2 out of p1 while disabled. The loads store it as M1 current, so
 * releasing it at enable starts every run from the same unbalanced state.
-XKS kick itail vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
+XKS kick itail vss vss sg13_lv_nmos w=32u l=0.5u ng=8 as=6.68p ad=6.68p ps=39.3u pd=39.3u
 XKR p1 enb kick vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire estimates, ring nodes carry the return run
