@@ -43,7 +43,7 @@ foreach vt 0.2 1.0
   * operating point and margins
   op
   let i2 = @n.xrep.xlh.xm2.nsg13_lv_pmos[ids]
-  let cm_dev = abs((v(p1) + v(n1)) / 2 - (v(vdd) - 0.24))
+  let cm_dev = abs((v(p1) + v(n1)) / 2 - v(vcm))
   let vb2_now = v(vb2)
   echo "replica at vtune $vt: opened-load M2 $&i2 A, vb2 $&vb2_now V, va $&v(va) V, stage common mode off by $&cm_dev V"
   if i2 < i2_worst

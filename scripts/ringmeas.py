@@ -243,11 +243,26 @@ def bench_duty(folder):
     return {"duty_pct": far}
 
 
+def bench_chip(folder):
+    waves = read_wrdata(os.path.join(folder, "chip.dat"))
+    time = column(waves, "time")
+    start = float(column(waves, "settle")[0])
+    ring = frequency(time, differential(waves, 4), start)
+    divided = frequency(time, column(waves, "clkdiv"), start, level=float(column(waves, "half")[0]))
+    code = float(column(waves, "codes")[0])
+    cycles = float(column(waves, "window")[0])
+    reference = float(column(waves, "ref")[0])
+    expected = ring * cycles / (16 * reference)
+    return {"f_ghz": ring / 1e9, "div_ratio": ring / divided,
+            "code_expected": expected, "code_error": abs(code - expected)}
+
+
 BENCHES = {
     "tune": bench_tune,
     "startup": bench_startup,
     "supply": bench_supply,
     "duty": bench_duty,
+    "chip": bench_chip,
 }
 
 

@@ -3,14 +3,14 @@
 * Ring stage: NMOS pair with two CASFAI loads
 * ==============================================================================
 
-.subckt delay_cell inp inn outp outn tailg tsrc va vb2 vbx vdd vss
+.subckt delay_cell inp inn outp outn tailg va vb2 vbx vdd vss
 
 * input pair, gm/ID near 17 at typical
 XMA outn inp tail vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
 XMB outp inn tail vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
 
-* tail, sixteen 4u fingers of the itail unit, source through the enable switch
-XMT tail tailg tsrc vss sg13_lv_nmos w=64u l=0.5u ng=16 as=12.8p ad=12.8p ps=74.4u pd=74.4u
+* tail, 1u fingers like the itail diode
+XMT tail tailg vss vss sg13_lv_nmos w=64u l=0.5u ng=64 as=12.3p ad=12.3p ps=89.6u pd=89.6u
 
 * loads
 XLP outp xp xp va vb2 vbx vdd vss casfai

@@ -15,23 +15,24 @@
 
 * closed load at I_tail/2, quarter scale
 XLC oc xc xc va vb2 vbx vdd vss casfai s=0.25
-XSC oc itail vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
+XSC oc itail vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u pd=12.3u
 
-* opened loads at 3 I_tail/4 and I_tail/4, M1 gate held at xc
+* opened loads at 9 I_tail/16 and 7 I_tail/16, M1 gate held at xc. The small
+* step between them keeps both M2 on at every tuning current.
 XLH oh xh xc va vb2 vbx vdd vss casfai s=0.25
-XSH oh itail vss vss sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+XSH oh itail vss vss sg13_lv_nmos w=9u l=0.5u ng=9 as=1.86p ad=1.86p ps=13.7u pd=13.7u
 XLL ol xl xc va vb2 vbx vdd vss casfai s=0.25
-XSL ol itail vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSL ol itail vss vss sg13_lv_nmos w=7u l=0.5u ng=7 as=1.48p ad=1.48p ps=11u pd=11u
 
 * ------------------------------------------------------------------------------
 * I_X bias, 0.375 I_tail in each ring load
 * ------------------------------------------------------------------------------
 
-XSX vbx itail vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
+XSX vbx itail vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u pd=12.3u
 XDX vbx vbx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
-* Swing loop: va rises while ol - oh exceeds vcm - vsw
+* Swing loop: va rises while ol - oh exceeds vcm - vsw (36 mV)
 * Long input devices keep both pairs linear over the 0.14 V they compare.
 * ------------------------------------------------------------------------------
 
@@ -59,10 +60,11 @@ XC2 d4 vcm tc vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68
 XP3 d3 d3 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP4 d4 d3 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Second stage reaches vb2 near 0.1 V, which no NMOS-input first stage can.
-* Its long input device keeps the first stage output above the pair tail.
-XC5 vb2_amp d4 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP5 vb2_amp pbias vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u
+* PMOS second stage, because the first stage output never falls below the pair
+* tail, which sits high at 1.32 V. It reaches vb2 near 0.1 V and VDD alike, and
+* it runs at the current density of XP3 so that d4 balances at d3.
+XC5 vb2_amp d4 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN5 vb2_amp nbias vss vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
 
 * Miller compensation, keeps this loop a decade below the swing loop
 XCM vb2_amp d4 cap_cmim w=20u l=20u

@@ -50,7 +50,7 @@ cw_rbot      rbot  vss 5f    ; wire estimate
 * ------------------------------------------------------------------------------
 
 xm_pfix      itail pbias vdd   vdd sg13_lv_pmos w=4u  l=1u   m=4  as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; four units, the ceiling
-xm_out       itail itail vss   vss sg13_lv_nmos w=8u  l=0.5u ng=2 as=2.12p ad=2.12p ps=13.1u  pd=13.1u  ; one eighth of a ring tail, 4u fingers like every itail mirror
+xm_out       itail itail vss   vss sg13_lv_nmos w=8u  l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u  pd=12.3u  ; one eighth of a ring tail, 1u fingers like every itail mirror
 
 cw_itail     itail vss 50f   ; wire estimate
 

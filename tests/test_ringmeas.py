@@ -205,3 +205,30 @@ def test_supply_bench_takes_the_largest_shift(tmp_path, order):
                 "time": time, "p4": value, "n4": -value, "settle": np.full_like(time, 1e-9)})
     figures = ringmeas.bench_supply(str(tmp_path))
     assert figures["shift_pct"] == pytest.approx(30.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("code, error", [(25.0, 0.0), (24.0, 1.0), (27.0, 2.0)])
+def test_chip_bench_known_code(tmp_path, code, error):
+    time, ring = sine(2.5e9, amplitude=0.1, stop=20e-9)
+    _, divided = pulse(2.5e9 / 4, 0.5, stop=20e-9)
+    full = np.full_like(time, 1.0)
+    write_dump(tmp_path / "chip.dat", {
+        "time": time, "p4": ring, "n4": -ring, "clkdiv": divided,
+        "settle": full * 2e-9, "half": full * 0.6, "codes": full * code,
+        "window": full * 16, "ref": full * 100e6})
+    figures = ringmeas.bench_chip(str(tmp_path))
+    assert figures["f_ghz"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["div_ratio"] == pytest.approx(4.0, rel=2e-3)
+    assert figures["code_expected"] == pytest.approx(25.0, rel=1e-3)
+    assert figures["code_error"] == pytest.approx(error, abs=0.03)
+
+
+def test_chip_bench_divide_by_two_is_caught(tmp_path):
+    time, ring = sine(2.5e9, amplitude=0.1, stop=20e-9)
+    _, divided = pulse(2.5e9 / 2, 0.5, stop=20e-9)
+    full = np.full_like(time, 1.0)
+    write_dump(tmp_path / "chip.dat", {
+        "time": time, "p4": ring, "n4": -ring, "clkdiv": divided,
+        "settle": full * 2e-9, "half": full * 0.6, "codes": full * 25,
+        "window": full * 16, "ref": full * 100e6})
+    assert ringmeas.bench_chip(str(tmp_path))["div_ratio"] == pytest.approx(2.0, rel=2e-3)
