@@ -42,15 +42,15 @@ XDOUT dq dqn clk_div nbdiv vdd vss c2c
 * Dummy loads
 * ------------------------------------------------------------------------------
 
-* Gate area of the divider's clock inputs, held in inversion, on stages 1 and
-* 3 and topping up the output buffer's on stage 4, so that all four stages
-* carry the same load.
-XDM1P vss p1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.1u pd=10.1u
-XDM1N vss n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.1u pd=10.1u
-XDM3P vss p3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.1u pd=10.1u
-XDM3N vss n3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.1u pd=10.1u
-XDM4P vss p4 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.795p ad=0.795p ps=5.56u pd=5.56u
-XDM4N vss n4 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.795p ad=0.795p ps=5.56u pd=5.56u
+* Gate area of the divider's input (3u a side), held in inversion, on stages 1
+* and 3, and 1u topping up the output buffer's 2u on stage 4, so that all four
+* stages carry the same load.
+XDM1P vss p1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XDM1N vss n1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XDM3P vss p3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XDM3N vss n3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XDM4P vss p4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDM4N vss n4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire estimates
 cw_nbias nbias vss 20f

@@ -1,0 +1,103 @@
+=========================
+Hanvoc design notes
+=========================
+
+Each note below records a failure met while the first cut of the circuit was
+built, with its cause and the fix. Figures name the simulation that showed
+them. All runs are ``signoff sim signoff/hanvoc.toml BENCH --corner CORNER``
+on the schematic unless a note says otherwise.
+
+1 Replica error amplifiers
+==========================
+
+1.1 Swing amplifier saturated
+-----------------------------
+
+The first swing amplifier had w=4u l=0.5u input pairs. Each pair switched
+fully with 0.14 V across it, so the amplifier compared nothing and the
+operating point of the replica settled with the opened outputs 0.23 V apart.
+The input devices are now w=1u l=2u, whose overdrive keeps both pairs linear
+over the difference they compare.
+
+1.2 Common-mode amplifier could not reach vb2
+---------------------------------------------
+
+An NMOS-input stage cannot pull its output below its own tail node, which sits
+one gate-source voltage under the 0.9 V inputs, while vb2 must reach 0.1 V to
+0.4 V. A second stage was added. An NMOS common-source second stage failed at
+fast_1p32V_m40C (ring common mode 110 mV low), because at 1.32 V the first
+stage output could not fall far enough to turn it off. The second stage is
+now a PMOS common-source device. At first it left a 30 mV systematic offset
+at typical, because it ran at a different current density from the mirror
+diode XP3. It is now sized at that density (w=4u l=0.5u at 10 uA), and the
+replica bench gives 1.5 mV of common-mode error at typ_1p20V_25C.
+
+2 Replica matching and operating range
+======================================
+
+2.1 Narrow replica fingers
+--------------------------
+
+The quarter-scale replica first divided every device width by four at a
+fixed finger count. Its 2.5 um M1 fingers did not behave like the ring's 10
+um fingers and the ring's output common mode sat 70 mV above the replica's.
+The load now scales by finger count, so that the replica keeps the ring's
+finger widths. For the same reason every mirror of itail uses 1 um fingers:
+4 um and 8 um fingers of the same total width differed by 17 % in current.
+
+2.2 Opened loads cut M2 off
+---------------------------
+
+With the opened loads at 3 I_tail/4 and I_tail/4 and a 0.2 V reference, the
+loop settled with the M2 of the heavier opened load at 0.8 uA at typical and
+at 0.2 uA at slow_1p08V_m40C, where the swing loop had negative phase
+margin. The loop sets gm2 in proportion to I_tail, which with M2 in moderate
+inversion needs a small I2 at the low end of the tuning range. The opened
+loads now take 9 I_tail/16 and 7 I_tail/16, and the reference is 36 mV, so
+the same gm2 is asked for with a smaller step. This is not enough at
+slow_1p08V_m40C (see section 5).
+
+2.3 Slow, cold operating point
+------------------------------
+
+The operating point of the replica bench did not converge at
+slow_1p08V_m40C (gmin and source stepping failed, singular matrix at an rppd
+node). A 10 Gohm shunt on every node (option rshunt=1e10) lets it converge
+and moves no figure.
+
+3 Power-up latch of the swing loop
+==================================
+
+With no help the replica powers up dead. With va at ground every M3 is off,
+x rises to VDD, every M1 is off, and the sinks pull all replica outputs to
+ground. The opened outputs then differ by nothing, less than the reference,
+so the swing amplifier holds va at ground. The powerup bench (supply and
+ibias ramped from 0 V in 200 ns, no initial conditions) showed it with the
+clamp removed: the closed output ended at ground and its common-mode error
+was 962 mV at typ_1p20V_25C, 831 mV at slow_1p08V_m40C and 1096 mV at
+fast_1p32V_m40C. A small PMOS (XSU) from VDD to va, gated by the closed
+output, now pulls va up while that output is near ground and is off once it
+has risen. The same bench then ends with 1.5 mV of error at typical.
+
+4 Start-up and enable
+=====================
+
+The first enable switched the four tails. The loads then had to take up the
+tail current through their slow inductive path, the stage outputs sagged,
+and the kick current that had been drawn from p1 decayed with them. The ring
+restarted from numerical noise and took 10 ns to 15 ns at the low end of the
+tuning range (tune bench, typ_1p20V_25C). The tails now stay on. While en is
+low the first stage outputs are shorted, and at enable a 0.3 ns pulse of
+I_tail/2 out of p1 starts the ring from a settled bias point. The startup
+bench gives 0.27 ns to full swing at typ_1p20V_25C. Note that en no longer
+saves the ring's current.
+
+5 Output common mode and frequency
+==================================
+
+At an output common mode of VDD - 0.24 V M1 has only 0.24 V across it and
+the ring reached 2.17 GHz at a tuning input of 0.6 V (startup bench,
+typ_1p20V_25C, before the buffers were added). The common-mode reference
+now sits 0.29 V below VDD, and the same bench gives 2.60 GHz with the output
+buffer and divider in place. The extra 50 mV comes out of the pair and tail
+headroom at slow_1p08V_m40C, where the stack has not been rechecked.
