@@ -47,6 +47,14 @@ adac  [done_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
 * the logic's input pins, kit gate load
 cclk  clk_div 0 5f
 
+* Operating-point guesses: without them the whole-chip operating point fails
+* on some mismatch samples and ngspice falls back to a transient.
+.nodeset v(xdut.va)=0.7 v(xdut.vb2)=0.3 v(xdut.itail)=0.37 v(xdut.vbx)={vdd-0.85}
+.nodeset v(xdut.p1)={vdd-0.29} v(xdut.n1)={vdd-0.29} v(xdut.p2)={vdd-0.29} v(xdut.n2)={vdd-0.29}
+.nodeset v(xdut.p3)={vdd-0.29} v(xdut.n3)={vdd-0.29} v(xdut.p4)={vdd-0.29} v(xdut.n4)={vdd-0.29}
+.nodeset v(xdut.xrep.oc)={vdd-0.29} v(xdut.xrep.oh)={vdd-0.3} v(xdut.xrep.ol)={vdd-0.28}
+.nodeset v(xdut.xrep.xc)={vdd-0.55}
+
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------

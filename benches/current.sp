@@ -31,6 +31,14 @@ rwin  winsrc win 50
 xlog  clk_div ref_clk rst_n test_en win win
 +     c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 done vdd 0 test_counter_gates
 
+* Operating-point guesses: without them the whole-chip operating point fails
+* on some mismatch samples and ngspice falls back to a transient.
+.nodeset v(xdut.va)=0.7 v(xdut.vb2)=0.3 v(xdut.itail)=0.37 v(xdut.vbx)={vdd-0.85}
+.nodeset v(xdut.p1)={vdd-0.29} v(xdut.n1)={vdd-0.29} v(xdut.p2)={vdd-0.29} v(xdut.n2)={vdd-0.29}
+.nodeset v(xdut.p3)={vdd-0.29} v(xdut.n3)={vdd-0.29} v(xdut.p4)={vdd-0.29} v(xdut.n4)={vdd-0.29}
+.nodeset v(xdut.xrep.oc)={vdd-0.29} v(xdut.xrep.oh)={vdd-0.3} v(xdut.xrep.ol)={vdd-0.28}
+.nodeset v(xdut.xrep.xc)={vdd-0.55}
+
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------

@@ -56,7 +56,8 @@ foreach vt 0.2 1.0
     let cm_dev_worst = cm_dev
   end
 
-  * swing loop, voltage then current injection
+  * swing loop, voltage then current injection; the margin is taken from
+  * the phase at low frequency, and a loop positive there gets -180
   alter vpa acmag = 1
   ac dec 20 10k 10g
   let tv = -v(va_amp) / v(va)
@@ -72,7 +73,10 @@ foreach vt 0.2 1.0
   let phase = 180 / pi * cph(loop)
   meas ac ugf when mag = 1
   meas ac phase_ugf find phase when mag = 1
-  let pm = 180 + phase_ugf
+  let pm = 180 + phase_ugf - 360 * floor((phase[0] + 180) / 360)
+  if abs(phase[0] - 360 * floor((phase[0] + 180) / 360)) > 90
+    let pm = -180
+  end
   if pm < pm_worst
     let pm_worst = pm
   end
@@ -96,7 +100,10 @@ foreach vt 0.2 1.0
   let phase = 180 / pi * cph(loop)
   meas ac cm_ugf when mag = 1
   meas ac cm_phase_ugf find phase when mag = 1
-  let cm_pm = 180 + cm_phase_ugf
+  let cm_pm = 180 + cm_phase_ugf - 360 * floor((phase[0] + 180) / 360)
+  if abs(phase[0] - 360 * floor((phase[0] + 180) / 360)) > 90
+    let cm_pm = -180
+  end
   if cm_pm < cm_pm_worst
     let cm_pm_worst = cm_pm
   end

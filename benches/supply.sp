@@ -1,4 +1,5 @@
-* supply: frequency shift from 1.08 V to 1.32 V at fixed tuning
+* supply: frequency shift from 1.08 V to 1.32 V at fixed tuning, against the
+* frequency at the corner's own supply
 
 * ------------------------------------------------------------------------------
 * Bench
@@ -7,7 +8,7 @@
 .options num_threads=1 method=gear reltol=1e-4
 .param vdd=1.2
 
-vdd   vdd    0   1.08
+vdd   vdd    0   {vdd}
 iref  vdd    ibias 50u
 vtun  vtsrc  0   0.2
 rtun  vtsrc  vtune 50
@@ -21,32 +22,43 @@ xdut  vtune ibias en test_en clk_out clk_div vdd 0 hanvoc
 cload clk_out 0 50f
 cdiv  clk_div 0 10f
 
+* Operating-point guesses: without them the whole-chip operating point fails
+* on some mismatch samples and ngspice falls back to a transient.
+.nodeset v(xdut.va)=0.7 v(xdut.vb2)=0.3 v(xdut.itail)=0.37 v(xdut.vbx)={vdd-0.85}
+.nodeset v(xdut.p1)={vdd-0.29} v(xdut.n1)={vdd-0.29} v(xdut.p2)={vdd-0.29} v(xdut.n2)={vdd-0.29}
+.nodeset v(xdut.p3)={vdd-0.29} v(xdut.n3)={vdd-0.29} v(xdut.p4)={vdd-0.29} v(xdut.n4)={vdd-0.29}
+.nodeset v(xdut.xrep.oc)={vdd-0.29} v(xdut.xrep.oh)={vdd-0.3} v(xdut.xrep.ol)={vdd-0.28}
+.nodeset v(xdut.xrep.xc)={vdd-0.55}
+
 * ------------------------------------------------------------------------------
-* Runs, three tuning points at both supply ends
+* Runs, three tuning points at both supply ends and at the corner's supply
 * ------------------------------------------------------------------------------
 
 .control
 set wr_singlescale
 set wr_vecnames
 save xdut.p4 xdut.n4
+let vnominal = @vdd[dc]
 
 foreach vt 0.2 0.6 1.0
   alter vtun dc = $vt
-  alter vdd dc = 1.08
+  alter vdd dc = $&vnominal
   tran 2p 16n
   let p4 = v(xdut.p4)
   let n4 = v(xdut.n4)
   let settle = time * 0 + 6n
-  set dump = supply_{$vt}_low.dat
+  set dump = supply_{$vt}_nom.dat
   wrdata $dump p4 n4 settle
 
-  alter vdd dc = 1.32
-  tran 2p 16n
-  let p4 = v(xdut.p4)
-  let n4 = v(xdut.n4)
-  let settle = time * 0 + 6n
-  set dump = supply_{$vt}_high.dat
-  wrdata $dump p4 n4 settle
+  foreach supply 1.08 1.32
+    alter vdd dc = $supply
+    tran 2p 16n
+    let p4 = v(xdut.p4)
+    let n4 = v(xdut.n4)
+    let settle = time * 0 + 6n
+    set dump = supply_{$vt}_{$supply}.dat
+    wrdata $dump p4 n4 settle
+  end
 end
 .endc
 

@@ -20,6 +20,9 @@ import numpy as np
 
 MIN_CYCLES = 10
 
+# a cycle must swing this far past its threshold either way (V)
+HYSTERESIS = 0.01
+
 
 class MeasureError(Exception):
     pass
@@ -69,15 +72,38 @@ def column(waves, name):
 # Crossings
 # ------------------------------------------------------------------------------
 
-def crossings(time, value, level=0.0, edge="rise"):
-    """Interpolated times where value passes level on the given edge."""
-    above = value > level
-    if edge == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    elif edge == "fall":
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    else:
+def crossings(time, value, level=0.0, edge="rise", hysteresis=0.0):
+    """Interpolated times where value passes level on the given edge.
+
+    With hysteresis, an edge counts only once value has been beyond
+    level -/+ hysteresis on the other side since the last edge, so that
+    numerical ringing of a dead circuit gives no cycles.
+    """
+    if edge not in ("rise", "fall"):
         raise MeasureError(f"unknown edge {edge}")
+    sign = 1.0 if edge == "rise" else -1.0
+    shifted = sign * (value - level)
+    above = shifted > 0
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    if hysteresis > 0 and len(index):
+        armed = np.zeros(len(shifted), dtype=bool)
+        state = False
+        low, high = shifted < -hysteresis, shifted > hysteresis
+        for i in range(len(shifted)):
+            if low[i]:
+                state = True
+            armed[i] = state
+            if high[i]:
+                state = False
+        keep = []
+        last_fire = -1
+        for i in index:
+            if armed[i] and i > last_fire:
+                ahead = np.nonzero(high[i + 1:])[0]
+                if len(ahead):
+                    keep.append(i)
+                    last_fire = i + 1 + ahead[0]
+        index = np.array(keep, dtype=int)
     v0, v1 = value[index], value[index + 1]
     t0, t1 = time[index], time[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
@@ -88,8 +114,10 @@ def window(time, value, start):
     return time[keep], value[keep]
 
 
-def cycles_after(time, value, start, level=0.0):
-    edges = crossings(*window(time, value, start), level=level, edge="rise")
+def cycles_after(time, value, start, level=0.0, hysteresis=None):
+    if hysteresis is None:
+        hysteresis = HYSTERESIS
+    edges = crossings(*window(time, value, start), level=level, edge="rise", hysteresis=hysteresis)
     if len(edges) < MIN_CYCLES + 1:
         raise MeasureError(f"{max(len(edges) - 1, 0)} cycles after {start * 1e9:.2f} ns, "
                            f"{MIN_CYCLES} needed")
@@ -100,9 +128,9 @@ def cycles_after(time, value, start, level=0.0):
 # Figures
 # ------------------------------------------------------------------------------
 
-def frequency(time, value, start, level=0.0):
+def frequency(time, value, start, level=0.0, hysteresis=None):
     """Mean frequency over every whole cycle after start."""
-    edges = cycles_after(time, value, start, level)
+    edges = cycles_after(time, value, start, level, hysteresis)
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
@@ -119,7 +147,7 @@ def swing_pp(time, value, start):
 def duty(time, value, start, level):
     """Share of each period spent above level, averaged over whole cycles."""
     rises = cycles_after(time, value, start, level)
-    falls = crossings(*window(time, value, start), level=level, edge="fall")
+    falls = crossings(*window(time, value, start), level=level, edge="fall", hysteresis=HYSTERESIS)
     highs = []
     for first, second in zip(rises[:-1], rises[1:]):
         inside = falls[(falls > first) & (falls < second)]
@@ -219,15 +247,16 @@ def bench_startup(folder):
 
 
 def bench_supply(folder, tunings=("0.2", "0.6", "1.0")):
+    """Largest change from 1.08 V to 1.32 V, as a share of f at the corner's supply."""
     shifts = []
     for tuning in tunings:
         freqs = {}
-        for supply in ("low", "high"):
+        for supply in ("1.08", "nom", "1.32"):
             waves = read_wrdata(os.path.join(folder, f"supply_{tuning}_{supply}.dat"))
             time = column(waves, "time")
             start = float(column(waves, "settle")[0])
             freqs[supply] = frequency(time, differential(waves, 4), start)
-        shifts.append(abs(freqs["high"] - freqs["low"]) / freqs["low"] * 100)
+        shifts.append(abs(freqs["1.32"] - freqs["1.08"]) / freqs["nom"] * 100)
     return {"shift_pct": worst(shifts, "max")}
 
 

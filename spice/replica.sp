@@ -33,17 +33,18 @@ XDX vbx vbx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 
 * ------------------------------------------------------------------------------
 * Swing loop: va rises while ol - oh exceeds vcm - vsw (36 mV)
-* Long input devices keep both pairs linear over the 0.14 V they compare.
+* The reference is only 36 mV, so every device is large for matching and
+* long for linearity.
 * ------------------------------------------------------------------------------
 
 XTA ta nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XTB tb nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XA1 d1 ol ta vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XA2 va_amp oh ta vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XB1 d1 vsw tb vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XB2 va_amp vcm tb vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP1 d1 d1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XP2 va_amp d1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XA1 d1 ol ta vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XA2 va_amp oh ta vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XB1 d1 vsw tb vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XB2 va_amp vcm tb vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP1 d1 d1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
+XP2 va_amp d1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
 
 * Power-up clamp: pulls va up while the closed output is still near ground,
 * because the swing loop alone holds va at ground with every load off.

@@ -199,12 +199,12 @@ def test_cli_exit_code_on_missing_dump(tmp_path, monkeypatch, capsys):
 def test_supply_bench_takes_the_largest_shift(tmp_path, order):
     shifts = dict(zip(("0.2", "0.6", "1.0"), order))
     for tuning, high in shifts.items():
-        for supply, freq in (("low", 2.0e9), ("high", high)):
+        for supply, freq in (("1.08", 2.0e9), ("nom", 2.5e9), ("1.32", high)):
             time, value = sine(freq, amplitude=0.1)
             write_dump(tmp_path / f"supply_{tuning}_{supply}.dat", {
                 "time": time, "p4": value, "n4": -value, "settle": np.full_like(time, 1e-9)})
     figures = ringmeas.bench_supply(str(tmp_path))
-    assert figures["shift_pct"] == pytest.approx(30.0, rel=2e-3)
+    assert figures["shift_pct"] == pytest.approx(24.0, rel=2e-3)
 
 
 @pytest.mark.parametrize("code, error", [(25.0, 0.0), (24.0, 1.0), (27.0, 2.0)])
@@ -232,3 +232,23 @@ def test_chip_bench_divide_by_two_is_caught(tmp_path):
         "settle": full * 2e-9, "half": full * 0.6, "codes": full * 25,
         "window": full * 16, "ref": full * 100e6})
     assert ringmeas.bench_chip(str(tmp_path))["div_ratio"] == pytest.approx(2.0, rel=2e-3)
+
+
+def test_ringing_of_a_dead_ring_gives_no_frequency():
+    time, value = sine(2.5e9, amplitude=2e-5)
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.frequency(time, value, 1e-9)
+
+
+def test_hysteresis_keeps_a_real_swing():
+    time, value = sine(2.5e9, amplitude=0.05)
+    assert ringmeas.frequency(time, value, 1e-9) == pytest.approx(2.5e9, rel=1e-3)
+
+
+def test_falling_edges_are_not_rising_ones():
+    time, value = pulse(2.5e9, 0.3)
+    rises = ringmeas.crossings(time, value, 0.6, "rise", hysteresis=0.1)
+    falls = ringmeas.crossings(time, value, 0.6, "fall", hysteresis=0.1)
+    assert rises[0] == pytest.approx(0.4e-9, abs=2e-12)
+    assert falls[0] == pytest.approx(0.12e-9, abs=2e-12)
+    assert falls[1] == pytest.approx(0.52e-9, abs=2e-12)

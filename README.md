@@ -1,0 +1,95 @@
+# Hanvoc
+
+Hanvoc is a tunable CML ring oscillator IP on IHP SG13G2 (1.2 V MOS only) for
+the clock-recovery loop of a 2.5 Gb/s transceiver. Four differential stages,
+each an NMOS pair loaded by two cascoded flipped active inductors (CASFAI),
+run at 2.5 GHz at a tuning input of 0.6 V. The cascode gate of every load is
+the tuning knob: a replica of the load turns it until the swing is back at its
+reference, while a V2I sets the tail current from the tuning voltage. A CML
+to CMOS buffer drives `clk_out`, and a static CML divide-by-4 clocks a
+SystemVerilog test-mode counter that a production tester reads.
+
+This is the first cut of the whole circuit on transistors. Nothing is drawn
+yet, and several rows of the specification are still missed at the slow and
+fast corners. `signoff/pending` lists every such row with its best figure.
+
+## 1 Block diagram
+
+The signal path is drawn below.
+
+```
+ vtune ──► v2i ──► itail ────────────┬────────────► tails of ring_core (4)
+ ibias ──► bias ──► nbias, pbias,    │
+                    vref, vcm, vsw   └─► replica ──► va  (cascode gates, 8 loads)
+                                                  └─► vb2 (M2 gates, 8 loads)
+
+ en ────► ring_core ── stage 4 ──► c2c ─────────────► clk_out   (CMOS, 50 fF)
+                    ── stage 2 ──► div4 ──► c2c ────► clk_div   (f/4, CMOS)
+                    ── stages 1, 3 ──► dummy loads              │
+ ref_clk, win[1:0], test_en, rst_n ──► test_counter ◄──────────┘ ──► code[11:0], done
+```
+
+Every analog block is one hand-written SPICE subcircuit under `spice/`, and the
+logic is `rtl/test_counter.sv`.
+
+## 2 Results
+
+The table below gives each row of the specification with its worst figure
+over the corners and samples that its row names. Every figure comes from the
+schematic with estimated wire loads, in the sign-off run of 2026-12-23
+(`signoff run signoff/hanvoc.toml`, report in `build/signoff/hanvoc/`).
+
+RESULTS_TABLE
+
+## 3 Set-up
+
+Two commands set up a fresh machine. The first runs the main job (installs
+the Python packages, builds the logic from source, runs the tests and signs
+off); the second runs the tests alone.
+
+```
+bash .ci/run
+python3 -m pip install -r requirements.txt && make test
+```
+
+The machine must have ngspice with OSDI and XSPICE, Icarus Verilog, Yosys
+with `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff`
+command. `signoff` is the project's sign-off tool. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failure is on `signoff/pending`.
+
+While designing, one bench runs at one corner with
+`make sim BENCH=tune CORNER=typ_1p20V_25C`.
+
+## 4 Ports
+
+The top-level ports of `hanvoc` are listed below. Digital inputs are CMOS
+levels at VDD.
+
+| port | direction | description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.08 V to 1.32 V |
+| `ibias` | input | 50 uA into the pin, from a source at VDD |
+| `vtune` | input | tuning voltage, 0.2 V to 1.0 V, gate input |
+| `en` | input | ring enable, active high; the ring stays biased while it is low |
+| `test_en` | input | powers the divider and its buffer |
+| `clk_out` | output | ring clock, CMOS |
+| `clk_div` | output | ring clock divided by 4, to the test-mode logic |
+
+The logic (`test_counter`) takes `clk_div`, `ref_clk` (100 MHz), `win[1:0]`,
+`test_en` and `rst_n`, and gives `code[11:0]` and `done`. Over a window of 16
+reference cycles the code is f_ring / 100 MHz, 25 at 2.5 GHz.
+
+## 5 Layout of the repository
+
+The folders are listed below.
+
+| folder | contents |
+|---|---|
+| `spice/` | one subcircuit a block |
+| `rtl/`, `synth/` | test-mode logic, its d_cosim wrapper and its Yosys script |
+| `benches/` | ngspice testbenches, one a row of the specification |
+| `scripts/` | waveform measurements and the gate-netlist writer |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, their cases and planted faults |
+| `doc/` | design notes, design review table, bench run times |
