@@ -101,3 +101,38 @@ typ_1p20V_25C, before the buffers were added). The common-mode reference
 now sits 0.29 V below VDD, and the same bench gives 2.60 GHz with the output
 buffer and divider in place. The extra 50 mV comes out of the pair and tail
 headroom at slow_1p08V_m40C, where the stack has not been rechecked.
+
+6 Open failures
+===============
+
+The failures below are not fixed in this cut. Each stands on the pending
+list with its best figure.
+
+6.1 Frequency spread over mismatch
+----------------------------------
+
+Over ten mismatch samples at typ_1p20V_25C the startup bench gives 2.09 GHz
+to 3.22 GHz at a tuning input of 0.6 V (sigma 0.34 GHz). The swing loop
+compares the opened replica loads against a 36 mV reference, and the
+quarter-scale M2 of those loads (one 2 um by 0.13 um finger) carries several
+millivolts of threshold mismatch, so gm2 and with it the frequency follow the
+offset. Larger error-amplifier devices (w=2u l=4u) did not change this. A
+larger reference needs a larger current step between the opened loads, which
+cuts M2 off at the low end of the tuning range (note 2.2).
+
+6.2 Supply shift
+----------------
+
+The supply bench gives 47 % at typ_1p20V_25C against the 8 % limit. The
+replica bench at 1.32 V shows the opened-load M2 current six times its value
+at 1.08 V for the same swing reference, because the output conductance of M1
+and of the sinks, which the swing loop reads as part of the load, moves with
+the supply. I2 and with it gm1 and the load inductance then follow VDD.
+
+6.3 Output buffer bandwidth
+---------------------------
+
+The c2c stops toggling above about 3 GHz at typical (its own smoke bench, 3.5
+GHz and 5.0 GHz) while the ring reaches 3.6 GHz at typical and 4.5 GHz at
+fast_1p32V_m40C. The duty bench fails in 12 of 20 mismatch samples for that
+reason.

@@ -38,7 +38,7 @@ cw_vref   vref  vss 20f   ; wire estimate
 
 * The string hangs from vdd, so both taps follow the supply.
 xr_vcm    vdd   vcm   vss     rppd         w=1u   l=21.5u b=0                                  ; 5.6 kohm, vcm 0.29 V below vdd
-xr_vsw    vcm   vsw   vss     rppd         w=1u   l=2.6u  b=0                                  ; 0.7 kohm, vsw 36 mV below vcm
+xr_vsw    vcm   vsw   vss     rppd         w=1u   l=3.2u  b=0                                  ; 0.85 kohm, vsw 43 mV below vcm
 xm_vsink  vsw   nbias vss vss sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u  pd=8.68u   ; one nbias unit, 50 uA
 
 cw_vcm    vcm   vss 20f   ; wire estimate

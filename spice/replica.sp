@@ -32,8 +32,8 @@ XSX vbx itail vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u p
 XDX vbx vbx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
-* Swing loop: va rises while ol - oh exceeds vcm - vsw (36 mV)
-* The reference is only 36 mV, so every device is large for matching and
+* Swing loop: va rises while ol - oh exceeds vcm - vsw (43 mV)
+* The reference is only 43 mV, so every device is large for matching and
 * long for linearity.
 * ------------------------------------------------------------------------------
 
