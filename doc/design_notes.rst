@@ -87,8 +87,10 @@ tail current through their slow inductive path, the stage outputs sagged,
 and the kick current that had been drawn from p1 decayed with them. The ring
 restarted from numerical noise and took 10 ns to 15 ns at the low end of the
 tuning range (tune bench, typ_1p20V_25C). The tails now stay on. While en is
-low the first stage outputs are shorted, and at enable a 0.3 ns pulse of
-I_tail/2 out of p1 starts the ring from a settled bias point. The startup
+low the first stage outputs are shorted by a PMOS (an NMOS short at the 0.9 V
+stage common mode had only 0.3 V of gate drive and held nothing), and at
+enable a 0.3 ns pulse of I_tail/2 out of p1 starts the ring from a settled
+bias point. The startup
 bench gives 0.27 ns to full swing at typ_1p20V_25C. Note that en no longer
 saves the ring's current.
 
@@ -136,3 +138,13 @@ The c2c stops toggling above about 3 GHz at typical (its own smoke bench, 3.5
 GHz and 5.0 GHz) while the ring reaches 3.6 GHz at typical and 4.5 GHz at
 fast_1p32V_m40C. The duty bench fails in 12 of 20 mismatch samples for that
 reason.
+
+6.4 Operating point of the uncrossed ring
+-----------------------------------------
+
+The planted fault that drops the crossed connection turns the ring into a
+latch at DC. Its operating point does not converge in 6 of the 10 mismatch
+samples at typ_1p20V_25C (gmin and source stepping fail and the transient
+fallback stops or runs past the 5 minute limit), so the startup row errors
+there instead of failing. The samples that run give mode_ok = 0. A stronger
+first-stage short (a PMOS, note 4) did not change this.

@@ -26,9 +26,10 @@ XIP enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * ------------------------------------------------------------------------------
 
 * While disabled the ring is biased but its first stage is shorted, so it
-* holds still. At enable the short opens and a 0.3 ns pulse of I_tail/2 out of
-* p1 starts the ring in the same state every time.
-XSHT p1 enb n1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* holds still. The short is a PMOS, because an NMOS at the stage common mode
+* would see only 0.3 V of gate drive. At enable the short opens and a 0.3 ns
+* pulse of I_tail/2 out of p1 starts the ring in the same state every time.
+XSHT p1 en n1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * delayed, inverted copy of en; long channels set about 0.3 ns
 XD1N d1 en vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
