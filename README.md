@@ -39,7 +39,28 @@ over the corners and samples that its row names. Every figure comes from the
 schematic with estimated wire loads, in the sign-off run of 2026-12-23
 (`signoff run signoff/hanvoc.toml`, report in `build/signoff/hanvoc/`).
 
-RESULTS_TABLE
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| main_typical | 2.3 to 2.8 GHz | 2.60 GHz | chip, typ_1p20V_25C | met |
+| code | at most 1 count | 0.02 (code 26 at 2.598 GHz) | chip, typ_1p20V_25C | met |
+| current | at most 14 mA | 9.80 mA | current, typ_1p20V_25C | met |
+| startup_time | at most 20 ns | 0.65 ns worst of 10 samples | startup, typ_1p20V_25C | met at every corner run |
+| startup_mode | 1 | 1 in every sample | startup, typ_1p20V_25C | met at every corner run |
+| main_corners | 3.99 to 4.01 | 4 | chip, three corners | slow_1p08V_m40C runs past its time limit |
+| tune_low | at most 2.3 GHz | 1.75 GHz (2.13 GHz worst sample) | tune, typ_1p20V_25C | missed at fast_1p32V_m40C |
+| tune_high | at least 2.8 GHz | 3.42 GHz | tune, typ_1p20V_25C | 2.21 GHz at slow_1p08V_m40C |
+| swing | at least 300 mV | 380 mV | tune, typ_1p20V_25C | 204 mV worst sample |
+| supply_shift | at most 8 % | 56 % | supply, typ_1p20V_25C | missed |
+| duty | 45 % to 55 % | 32.6 % to 62.8 % | duty, typ_1p20V_25C samples | missed |
+| replica_stability | at least 45 deg | 69 deg | replica, typ_1p20V_25C | no value at slow_1p08V_m40C |
+| replica_cm_stability | at least 45 deg | 71 deg | replica, typ_1p20V_25C | no value at slow_1p08V_m40C |
+| powerup_settles (own) | at most 50 mV | 5.1 mV worst corner | powerup, every corner | met |
+| vb2_headroom (own) | at least 0.1 V | 0.21 V | replica, typ_1p20V_25C | 0.078 V at slow_1p08V_110C |
+
+The Verilog-A model, the logic bench, the reset test, the OpenROAD flow, the
+phase-noise estimate and the layout are not built yet, so their rows have no
+figure. `signoff/pending` gives the reason for every row above that is not
+met.
 
 ## 3 Set-up
 
