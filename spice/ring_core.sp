@@ -15,17 +15,11 @@ X3 p2 n2 p3 n3 itail va vb2 vbx vdd vss delay_cell
 X4 p3 n3 p4 n4 itail va vb2 vbx vdd vss delay_cell
 
 * ------------------------------------------------------------------------------
-* Enable, tails stay on so that the loads are settled at enable
+* Enable and start kick
 * ------------------------------------------------------------------------------
 
-XIN enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XIP enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* ------------------------------------------------------------------------------
-* Start kick
-* ------------------------------------------------------------------------------
-
-* While disabled the ring is biased but its first stage is shorted, so it
+* The tails stay on, so that the loads are settled at enable. While
+* disabled the ring is biased but its first stage is shorted, so it
 * holds still. The short is a PMOS, because an NMOS at the stage common mode
 * would see only 0.3 V of gate drive. At enable the short opens and a 0.3 ns
 * pulse of I_tail/2 out of p1 starts the ring in the same state every time.
@@ -57,6 +51,5 @@ cw_kicka kicka vss 1f
 cw_d1    d1    vss 1f
 cw_d2    d2    vss 1f
 cw_d3    d3    vss 1f
-cw_enb   enb   vss 2f
 
 .ends ring_core
