@@ -36,8 +36,12 @@ logic is `rtl/test_counter.sv`.
 
 The table below gives each row of the specification with its worst figure
 over the corners and samples that its row names. Every figure comes from the
-schematic with estimated wire loads, in the sign-off run of 2026-12-23
-(`signoff run signoff/hanvoc.toml`, report in `build/signoff/hanvoc/`).
+schematic with estimated wire loads, in the `bash .ci/run` of 2026-12-23 on
+a clean clone of commit 49b0750 (`signoff run signoff/hanvoc.toml`, report in
+`build/signoff/hanvoc/`). That run ended SIGNOFF FAIL, only because
+`main_corners` was not yet on the pending list. Later commits change only
+docs, the pending list and a dead inverter in the ring core, and `.ci/run`
+has not been run again since.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
