@@ -7,11 +7,18 @@
 .options num_threads=1 method=gear reltol=1e-4
 .param vdd=1.2
 
-vdd   vdd    0   {vdd}
-iref  vdd    ibias 50u
+* The bench starts from power-up with no operating point: supply and ibias
+* ramp from 0 V with en low, and the ring is enabled only once the vref filter
+* (2.7 us) has settled. An operating point of the whole chip did not converge
+* in 4 to 6 of 10 samples of the uncrossed ring and fell back to a transient.
+.param tramp=20n
+.param tenable=20u
+
+vdd   vdd    0   pwl(0 0 {tramp} {vdd})
+iref  vdd    ibias pwl(0 0 {tramp} 50u)
 vtun  vtsrc  0   0.6
 rtun  vtsrc  vtune 50
-ven   ensrc  0   pulse(0 {vdd} 2n 20p 20p 1 2)
+ven   ensrc  0   pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
 ren   ensrc  en  50
 vten  tesrc  0   0
 rten  tesrc  test_en 50
@@ -20,23 +27,31 @@ xdut  vtune ibias en test_en clk_out clk_div vdd 0 hanvoc
 cload clk_out 0 50f
 cdiv  clk_div 0 10f
 
-* Operating-point guesses: without them the whole-chip operating point fails
-* on some mismatch samples and ngspice falls back to a transient.
-.nodeset v(xdut.va)=0.7 v(xdut.vb2)=0.3 v(xdut.itail)=0.37 v(xdut.vbx)={vdd-0.85}
-.nodeset v(xdut.p1)={vdd-0.29} v(xdut.n1)={vdd-0.29} v(xdut.p2)={vdd-0.29} v(xdut.n2)={vdd-0.29}
-.nodeset v(xdut.p3)={vdd-0.29} v(xdut.n3)={vdd-0.29} v(xdut.p4)={vdd-0.29} v(xdut.n4)={vdd-0.29}
-.nodeset v(xdut.xrep.oc)={vdd-0.29} v(xdut.xrep.oh)={vdd-0.3} v(xdut.xrep.ol)={vdd-0.28}
-.nodeset v(xdut.xrep.xc)={vdd-0.55}
-
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
+* Steps up to 5 ns while the ring is held, so the settling costs little;
+* truncation error sets the step once the ring runs (1 ns gave the same
+* figures at typical in twice the time). The 20 ns kept before enable give
+* the post script the held ring's swing (hold_mv).
 .control
 set wr_singlescale
 set wr_vecnames
 save xdut.p1 xdut.n1 xdut.p2 xdut.n2 xdut.p3 xdut.n3 xdut.p4 xdut.n4
-tran 2p 30n
++    xdut.vref xdut.xbias.vraw xdut.xrep.oc xdut.vcm
+tran 2p 20.03u 19.98u 5n uic
+
+* bias settled at enable
+meas tran vref_at   find v(xdut.vref)       at=20u
+meas tran vraw_at   find v(xdut.xbias.vraw) at=20u
+meas tran oc_at     find v(xdut.xrep.oc)    at=20u
+meas tran vcm_at    find v(xdut.vcm)        at=20u
+let vref_error_mv = abs(vraw_at - vref_at) * 1e3
+let cm_error_mv   = abs(oc_at - vcm_at) * 1e3
+echo "vref_error_mv = $&vref_error_mv"
+echo "cm_error_mv = $&cm_error_mv"
+
 let p1 = v(xdut.p1)
 let n1 = v(xdut.n1)
 let p2 = v(xdut.p2)
@@ -45,7 +60,8 @@ let p3 = v(xdut.p3)
 let n3 = v(xdut.n3)
 let p4 = v(xdut.p4)
 let n4 = v(xdut.n4)
-let enable = time * 0 + 2.01n
+* mid-point of the en edge at tenable
+let enable = time * 0 + 20.00001u
 let band_low = time * 0 + 1.3e9
 let band_high = time * 0 + 5.0e9
 wrdata startup.dat p1 n1 p2 n2 p3 n3 p4 n4 enable band_low band_high

@@ -82,17 +82,64 @@ has risen. The same bench then ends with 1.5 mV of error at typical.
 4 Start-up and enable
 =====================
 
+4.1 Tails switched at enable
+----------------------------
+
 The first enable switched the four tails. The loads then had to take up the
 tail current through their slow inductive path, the stage outputs sagged,
 and the kick current that had been drawn from p1 decayed with them. The ring
 restarted from numerical noise and took 10 ns to 15 ns at the low end of the
-tuning range (tune bench, typ_1p20V_25C). The tails now stay on. While en is
-low the first stage outputs are shorted by a PMOS (an NMOS short at the 0.9 V
-stage common mode had only 0.3 V of gate drive and held nothing), and at
-enable a 0.3 ns pulse of I_tail/2 out of p1 starts the ring from a settled
-bias point. The startup
-bench gives 0.27 ns to full swing at typ_1p20V_25C. Note that en no longer
-saves the ring's current.
+tuning range (tune bench, typ_1p20V_25C). The tails then stayed on, a PMOS
+shorted the stage 1 outputs while en was low, and at enable a 0.3 ns pulse of
+I_tail/2 out of p1 started the ring.
+
+4.2 en did not hold the ring
+----------------------------
+
+The PMOS short alone did not stop a ring that had run: after a supply ramp
+with en low the ring already oscillated at a smaller swing, so start-up
+figures taken from an operating point held only where that point happened to
+be still. Three holds were tried in by-hand runs of the startup deck
+(supply ramp from 0 V with en low, typ_1p20V_25C, nominal unless named):
+
+- A device from stage 1's tail to VDD, gate at VDD, to take the tail current
+  from the pair. The pair's gates sit near 0.9 V to 1.1 V, only 0.1 V to
+  0.3 V below the hold gate, so the pair kept part of the current, and the
+  uncrossed ring (the planted fault) kept running while held.
+- A pair of such devices into p1 and n1, which keeps the loads biased. The
+  same margin left the uncrossed ring running (1.2 V peak to peak between p4
+  and n4 at 300 ns).
+- Stage 1's tail gate parted from itail and pulled to ground, with the PMOS
+  short. This held both rings still, but at enable the 0.25 pF tail gate and
+  the unbiased loads drew itail from 0.43 V to 0.37 V and moved va and vbx,
+  and the kick died away before the ring grew in 3 of 10 mismatch samples
+  (mode_ok = 0).
+
+The hold now opens stage 1's pair from its tail with a series switch (run,
+tied to VDD in stages 2 to 4), carries the tail current to p1 and n1 in
+equal halves through a hold pair while en is low, and keeps the PMOS short
+against what the pair's gate-drain capacitance passes from stage 4. Nothing
+that the replica sets moves at enable. With it the startup bench at
+typ_1p20V_25C gives mode_ok = 1 and 0.32 ns to 0.66 ns to full swing in all
+ten samples, and the uncrossed ring gives mode_ok = 0 in all ten. A by-hand
+run at slow_1p08V_m40C that dropped en for 30 ns after 40 ns of running saw
+the ring stop within 10 ns and start again at the next enable. The series
+switch costs frequency: f_high_ghz at typ_1p20V_25C fell from 3.42 GHz to
+3.16 GHz (tune bench).
+
+4.3 Start-up bench without an operating point
+---------------------------------------------
+
+The whole chip's operating point failed (gmin and source stepping, then a
+transient fallback) in 4 to 6 of 10 samples of the uncrossed ring, so the
+planted fault errored instead of failing. The startup bench now ramps supply
+and ibias from 0 V in 20 ns with no initial conditions, holds the ring with
+en low for 20 us so that the vref filter (2.7 us) and the replica settle,
+and prints how far they are from settled at enable (vref_error_mv,
+cm_error_mv) and how still the held ring is (hold_mv, stage 4 peak to peak
+before enable, about 1 mV). vref_error_mv is 6.1 mV at slow_1p08V_m40C, 1.1
+mV or less elsewhere. A 5 ns step limit while held gave the same figures as
+1 ns at typical in half the time.
 
 5 Output common mode and frequency
 ==================================
@@ -138,13 +185,3 @@ The c2c stops toggling above about 3 GHz at typical (its own smoke bench, 3.5
 GHz and 5.0 GHz) while the ring reaches 3.6 GHz at typical and 4.5 GHz at
 fast_1p32V_m40C. The duty bench fails in 12 of 20 mismatch samples for that
 reason.
-
-6.4 Operating point of the uncrossed ring
------------------------------------------
-
-The planted fault that drops the crossed connection turns the ring into a
-latch at DC. Its operating point does not converge in 6 of the 10 mismatch
-samples at typ_1p20V_25C (gmin and source stepping fail and the transient
-fallback stops or runs past the 5 minute limit), so the startup row errors
-there instead of failing. The samples that run give mode_ok = 0. A stronger
-first-stage short (a PMOS, note 4) did not change this.

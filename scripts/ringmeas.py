@@ -157,6 +157,14 @@ def duty(time, value, start, level):
     return float(np.mean(highs))
 
 
+def hold_swing(time, value, enable_time):
+    """Peak-to-peak before enable: how still the held ring is."""
+    keep = time < enable_time
+    if keep.sum() < 2:
+        raise MeasureError("fewer than two points before enable")
+    return float(value[keep].max() - value[keep].min())
+
+
 def startup_time(time, value, enable_time, share=0.9):
     """Time from enable until the cycle swing first reaches share of its final value."""
     edges = cycles_after(time, value, enable_time)
@@ -239,7 +247,7 @@ def bench_startup(folder):
     stages = [differential(waves, stage) for stage in (1, 2, 3, 4)]
     settled = time[-1] - (time[-1] - enable) / 3
     ok, freq, lags = mode_ok(time, stages, settled, band)
-    figures = {"mode_ok": ok}
+    figures = {"hold_mv": hold_swing(time, stages[3], enable) * 1e3, "mode_ok": ok}
     if ok:
         figures["t_full_ns"] = startup_time(time, stages[3], enable) * 1e9
         figures["f_ghz"] = freq / 1e9

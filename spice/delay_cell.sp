@@ -3,14 +3,26 @@
 * Ring stage: NMOS pair with two CASFAI loads
 * ==============================================================================
 
-.subckt delay_cell inp inn outp outn tailg va vb2 vbx vdd vss
+.subckt delay_cell inp inn outp outn tailg run hold va vb2 vbx vdd vss
 
 * input pair, gm/ID near 17 at typical
-XMA outn inp tail vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
-XMB outp inn tail vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
+XMA outn inp src vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
+XMB outp inn src vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
+
+* run switch between the pair and its tail: with run low the pair has no
+* current path, so the stage has no gain whatever its inputs do. Sized like one
+* side of the pair: about 25 ohm, 20 mV at the 0.8 mA ceiling.
+XMS src run tail vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
 
 * tail, 1u fingers like the itail diode
 XMT tail tailg vss vss sg13_lv_nmos w=64u l=0.5u ng=64 as=12.3p ad=12.3p ps=89.6u pd=89.6u
+
+* hold pair: while run is low it carries the tail current to the two outputs
+* in equal halves, whatever the inputs, so the loads keep their current and
+* the tail node its voltage. Only stage 1's switches; the others tie run to
+* vdd and hold to vss, so that every stage carries the same junctions.
+XHP outp hold tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XHN outn hold tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * loads
 XLP outp xp xp va vb2 vbx vdd vss casfai
@@ -21,5 +33,6 @@ XRX xp xn vss rppd w=0.5u l=60u b=0
 
 * wire estimates
 cw_tail tail vss 3f
+cw_src  src  vss 2f
 
 .ends delay_cell

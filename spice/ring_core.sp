@@ -9,23 +9,38 @@
 * Stages, crossed once at the return
 * ------------------------------------------------------------------------------
 
-X1 n4 p4 p1 n1 itail va vb2 vbx vdd vss delay_cell
-X2 p1 n1 p2 n2 itail va vb2 vbx vdd vss delay_cell
-X3 p2 n2 p3 n3 itail va vb2 vbx vdd vss delay_cell
-X4 p3 n3 p4 n4 itail va vb2 vbx vdd vss delay_cell
+X1 n4 p4 p1 n1 itail en  d1  va vb2 vbx vdd vss delay_cell
+X2 p1 n1 p2 n2 itail vdd vss va vb2 vbx vdd vss delay_cell
+X3 p2 n2 p3 n3 itail vdd vss va vb2 vbx vdd vss delay_cell
+X4 p3 n3 p4 n4 itail vdd vss va vb2 vbx vdd vss delay_cell
 
 * ------------------------------------------------------------------------------
 * Enable and start kick
 * ------------------------------------------------------------------------------
 
-* The tails stay on, so that the loads are settled at enable. While
-* disabled the ring is biased but its first stage is shorted, so it
-* holds still. The short is a PMOS, because an NMOS at the stage common mode
-* would see only 0.3 V of gate drive. At enable the short opens and a 0.3 ns
-* pulse of I_tail/2 out of p1 starts the ring in the same state every time.
-XSHT p1 en n1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* While disabled, stage 1's run switch is open, so its pair carries no
+* current and has no gain, its hold pair (d1 high) carries the tail current to
+* p1 and n1 in equal halves, and a PMOS shorts p1 to n1 against what the
+* pair's gate-drain capacitance still passes from stage 4. The loads keep
+* their current, so nothing that the replica sets moves at enable, and the
+* loop is open, so the ring stops from any state. At enable the run switch
+* closes, the short and the hold pair turn off, and a 0.3 ns pulse of I_tail/2
+* out of p1 starts the ring from the same unbalanced state every time.
+*
+* Failures on the way to this (by-hand runs with en low after a supply ramp,
+* typical): the PMOS short alone left the ring running at a smaller swing; a
+* hold device that steered stage 1's tail current to vdd, and then a hold
+* pair that steered it to the outputs, left the pair part of the current
+* (their gates are at vdd, the pair's near 1 V), and the uncrossed ring kept
+* running; switching stage 1's tail gate off held the ring, but at enable the
+* 0.25 pF gate and the loads' current drew down itail, va and vbx so far that
+* the kick died away in 3 of 10 samples.
 
-* delayed, inverted copy of en; long channels set about 0.3 ns
+* output short of stage 1; the outputs sit near 0.9 V, so a PMOS with its gate at 0 V
+XSHT p1 en n1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 0.3 kohm; 8 um stopped the held ring no faster
+
+* inverted en (d1) and its delayed copy (d3, ends the kick); long
+* channels set about 0.3 ns
 XD1N d1 en vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XD1P d1 en vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD2N d2 d1 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -48,7 +63,7 @@ cw_p4    p4    vss 8f
 cw_n4    n4    vss 8f
 cw_kick  kick  vss 2f
 cw_kicka kicka vss 1f
-cw_d1    d1    vss 1f
+cw_d1    d1    vss 3f
 cw_d2    d2    vss 1f
 cw_d3    d3    vss 1f
 

@@ -94,6 +94,19 @@ def test_startup_time_of_known_envelope():
     assert measured == pytest.approx(expected, abs=0.5e-9)
 
 
+def test_hold_swing_is_taken_before_enable_only():
+    enable = 5e-9
+    time, carrier = sine(2.5e9, amplitude=1.0, stop=10e-9)
+    value = np.where(time < enable, 0.05, 0.5) * carrier
+    assert ringmeas.hold_swing(time, value, enable) == pytest.approx(0.1, rel=0.02)
+
+
+def test_hold_swing_needs_points_before_enable():
+    time, value = sine(2.5e9)
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.hold_swing(time, value, time[0])
+
+
 def stages(lag_share, freq=2.5e9, amplitude=0.2):
     time = np.arange(0, 10e-9, STEP)
     waves = [amplitude * np.sin(2 * np.pi * (freq * time - index * lag_share)) for index in range(4)]
