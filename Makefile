@@ -5,7 +5,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all test signoff sim clean
+.PHONY: all test signoff sim startup-corners clean
 
 all: logic
 
@@ -26,6 +26,20 @@ BENCH  ?= tune
 CORNER ?= typ_1p20V_25C
 sim: all
 	signoff sim signoff/hanvoc.toml $(BENCH) --corner $(CORNER)
+
+# signoff run judges the sampled startup rows on the typical samples alone;
+# this runs the startup bench once at each other corner and judges the same
+# rows there against the locked limits (a stand-in, see signoff/pending)
+OTHER_CORNERS = slow_1p08V_m40C slow_1p08V_110C fast_1p32V_m40C
+startup-corners: all
+	mkdir -p build/startup_corners
+	set -e; for c in $(OTHER_CORNERS); do \
+	  signoff sim signoff/hanvoc.toml startup --corner $$c --samples 0 \
+	    --out build/startup_corners/$$c > build/startup_corners/$$c.log 2>&1 \
+	    || { cat build/startup_corners/$$c.log; exit 1; }; \
+	  $(PYTHON) scripts/corner_rows.py signoff/hanvoc.limits.toml \
+	    build/startup_corners/$$c.log startup $$c startup_time startup_mode; \
+	done
 
 clean:
 	rm -rf build

@@ -3,7 +3,9 @@ Hanvoc design review table
 ==========================
 
 The plan was reviewed before design, and a second reading of the plan found
-two more cases. The table below lists every finding with its failing case, its
+two more cases (S1, S2). A review of the first cut found L1 to L9 and R12 to
+R21; of those, only L4 and L6 have been acted on so far and are in the table,
+the rest wait for the second cut. The table below lists every finding with its failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is
 not built yet names that part and stands on the pending list.
 
@@ -111,3 +113,25 @@ not built yet names that part and stands on the pending list.
        linear and M2 runs at a smaller overdrive.
      - ``replica.vb2_min_v`` at every corner, row ``vb2_headroom``
        (0.1 V or more).
+   * - L4
+     - en low did not stop a running ring: the stage 1 PMOS short was too
+       weak, and after a supply ramp with en low the ring already ran.
+     - breaks the enable function
+     - Stage 1's pair is opened from its tail by a run switch, a hold pair
+       carries the tail current to both outputs, and the PMOS short stays
+       (design note 4.2).
+     - ``startup.hold_mv`` (stage 4 peak to peak while held, after a supply
+       ramp) at every corner and ten samples. One by-hand run at
+       slow_1p08V_m40C stopped a running ring and started it again (design
+       note 4.2); the bench that does this at every corner is not built yet.
+   * - L6
+     - Benches depended on the whole chip's operating point, and the
+       uncrossed-ring fault errored instead of failing.
+     - breaks runs and the planted fault
+     - The startup bench starts from a supply ramp with no operating point
+       and enables the ring once the bias has settled (design note 4.3).
+       The tune, supply, duty, current and chip benches still start from an
+       operating point.
+     - ``startup`` at every corner and ten samples, with ``vref_error_mv``
+       and ``cm_error_mv`` printed at enable; the planted fault
+       ``ring_uncrossed`` failing ``startup_mode`` by its figure.

@@ -37,27 +37,28 @@ logic is `rtl/test_counter.sv`.
 The table below gives each row of the specification with its worst figure
 over the corners and samples that its row names. Every figure comes from the
 schematic with estimated wire loads, in the `bash .ci/run` of 2026-12-23 on
-a clean clone of commit 49b0750 (`signoff run signoff/hanvoc.toml`, report in
-`build/signoff/hanvoc/`). That run ended SIGNOFF FAIL, only because
-`main_corners` was not yet on the pending list. Later commits change only
-docs, the pending list and a dead inverter in the ring core, and `.ci/run`
-has not been run again since.
+a clean clone of commit 9e2e02d (`signoff run signoff/hanvoc.toml`, report in
+`build/signoff/hanvoc/`), which ended SIGNOFF OPEN. The sign-off judges a
+row that has mismatch samples on the typical samples only; the startup
+figures at the other corners come from `make startup-corners`
+(`signoff sim` once at each corner), and other corner figures from the
+runs that the same bench made for its other rows.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| main_typical | 2.3 to 2.8 GHz | 2.60 GHz | chip, typ_1p20V_25C | met |
-| code | at most 1 count | 0.02 (code 26 at 2.598 GHz) | chip, typ_1p20V_25C | met |
-| current | at most 14 mA | 9.80 mA | current, typ_1p20V_25C | met |
-| startup_time | at most 20 ns | 0.65 ns worst of 10 samples | startup, typ_1p20V_25C | met at every corner run |
-| startup_mode | 1 | 1 in every sample | startup, typ_1p20V_25C | met at every corner run |
-| main_corners | 3.99 to 4.01 | 4 | chip, three corners | slow_1p08V_m40C runs past its time limit |
-| tune_low | at most 2.3 GHz | 1.75 GHz (2.13 GHz worst sample) | tune, typ_1p20V_25C | missed at fast_1p32V_m40C |
-| tune_high | at least 2.8 GHz | 3.42 GHz | tune, typ_1p20V_25C | 2.21 GHz at slow_1p08V_m40C |
-| swing | at least 300 mV | 380 mV | tune, typ_1p20V_25C | 204 mV worst sample |
-| supply_shift | at most 8 % | 56 % | supply, typ_1p20V_25C | missed |
-| duty | 45 % to 55 % | 32.6 % to 62.8 % | duty, typ_1p20V_25C samples | missed |
-| replica_stability | at least 45 deg | 69 deg | replica, typ_1p20V_25C | no value at slow_1p08V_m40C |
-| replica_cm_stability | at least 45 deg | 71 deg | replica, typ_1p20V_25C | no value at slow_1p08V_m40C |
+| main_typical | 2.3 to 2.8 GHz | 2.42 GHz | chip, typ_1p20V_25C | met |
+| code | at most 1 count | 0.20 (code 24 at 2.42 GHz) | chip, typ_1p20V_25C | met |
+| current | at most 14 mA | 9.70 mA | current, typ_1p20V_25C | met |
+| main_corners | 3.99 to 4.01 | 4 | chip, every corner | met |
+| startup_time | at most 20 ns | 0.66 ns worst of 10 samples; 0.46 to 0.96 ns at the other corners | startup | met |
+| startup_mode | 1 | 1 in every sample and at every corner | startup | met |
+| tune_low | at most 2.3 GHz | 2.05 GHz worst sample | tune, typ_1p20V_25C | no oscillation at 0.2 V at fast_1p32V_m40C |
+| tune_high | at least 2.8 GHz | 2.39 GHz worst sample, 3.16 GHz nominal | tune, typ_1p20V_25C | 1.96 GHz at slow_1p08V_m40C |
+| swing | at least 300 mV | 415 mV nominal, 208 mV worst sample | tune, typ_1p20V_25C | missed |
+| supply_shift | at most 8 % | 62 % | supply, typ_1p20V_25C | missed |
+| duty | 45 % to 55 % | 41.5 % to 64.2 %, 4 of 20 samples no value | duty, typ_1p20V_25C samples | missed |
+| replica_stability | at least 45 deg | 69 deg | replica, typ_1p20V_25C | 6.8 deg at slow_1p08V_m40C |
+| replica_cm_stability | at least 45 deg | 71 deg | replica, typ_1p20V_25C | no value at one end of fast_1p32V_m40C |
 | powerup_settles (own) | at most 50 mV | 5.1 mV worst corner | powerup, every corner | met |
 | vb2_headroom (own) | at least 0.1 V | 0.21 V | replica, typ_1p20V_25C | 0.078 V at slow_1p08V_110C |
 
@@ -96,7 +97,7 @@ levels at VDD.
 | `vdd`, `vss` | supply | 1.08 V to 1.32 V |
 | `ibias` | input | 50 uA into the pin, from a source at VDD |
 | `vtune` | input | tuning voltage, 0.2 V to 1.0 V, gate input |
-| `en` | input | ring enable, active high; the ring stays biased while it is low |
+| `en` | input | ring enable, active high; while it is low the ring is held still and stays biased |
 | `test_en` | input | powers the divider and its buffer |
 | `clk_out` | output | ring clock, CMOS |
 | `clk_div` | output | ring clock divided by 4, to the test-mode logic |
