@@ -63,7 +63,9 @@ cclk  clk_div 0 5f
 set wr_singlescale
 set wr_vecnames
 save vdd xdut.p4 xdut.n4 clk_div done c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11
-tran 5p 430n
+* 20 ps print step (5 ps before): 2.419 GHz and code 24 against 2.420 GHz and
+* code 24 at typ_1p20V_25C
+tran 20p 430n
 let vhalf = mean(v(vdd)) / 2
 
 * code read once it is valid

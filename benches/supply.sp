@@ -34,6 +34,9 @@ cdiv  clk_div 0 10f
 * Runs, three tuning points at both supply ends and at the corner's supply
 * ------------------------------------------------------------------------------
 
+* A 10 ps print step (2 ps before) lets truncation error set the time step:
+* 62.25 % against 62.47 % at typ_1p20V_25C and 54.55 % against 54.73 % at
+* slow_1p08V_110C, in a third of the time.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -43,7 +46,7 @@ let vnominal = @vdd[dc]
 foreach vt 0.2 0.6 1.0
   alter vtun dc = $vt
   alter vdd dc = $&vnominal
-  tran 2p 16n
+  tran 10p 16n
   let p4 = v(xdut.p4)
   let n4 = v(xdut.n4)
   let settle = time * 0 + 6n
@@ -52,7 +55,7 @@ foreach vt 0.2 0.6 1.0
 
   foreach supply 1.08 1.32
     alter vdd dc = $supply
-    tran 2p 16n
+    tran 10p 16n
     let p4 = v(xdut.p4)
     let n4 = v(xdut.n4)
     let settle = time * 0 + 6n

@@ -68,3 +68,15 @@ code appears after about 420 ns.
 Since that run, ``make startup-corners`` runs the startup bench once at each
 of the three other corners in CI, one after another (0.5 to 1 min each by
 hand), as a stand-in for the corners that the sign-off does not run.
+
+A second ``.ci/run`` on a clean clone of commit d3303a3 (the same circuit and
+benches) ran every bench 35 % to 50 % slower (chip 10.6 to 19.2 min, current
+17.8 min, supply 4.6 to 5.0 min) and ended SIGNOFF FAIL in 33.5 minutes:
+the chip run at fast_1p32V_m40C passed its 20 minute time-out and all four
+supply runs their 5 minute one. Two changes followed. The supply and chip
+decks print at 10 ps and 20 ps instead of 2 ps and 5 ps, which lets the
+truncation error set the time step: by ``signoff sim``, supply took 1.5 to
+1.8 min at typ_1p20V_25C and slow_1p08V_110C with the same figures to
+0.4 %, and chip 10.1 min at typ_1p20V_25C and 13.9 min at fast_1p32V_m40C
+with the same code. The chip and current benches now have the 30 minute
+time-out that signoff allows.
