@@ -80,3 +80,10 @@ truncation error set the time step: by ``signoff sim``, supply took 1.5 to
 0.4 %, and chip 10.1 min at typ_1p20V_25C and 13.9 min at fast_1p32V_m40C
 with the same code. The chip and current benches now have the 30 minute
 time-out that signoff allows.
+
+The clean-clone ``.ci/run`` of commit 0ee3507, with those changes, ended
+SIGNOFF OPEN in 23 minutes (1373 s): chip 6.7 to 13.2 min, current 12.4
+min, supply 1.4 to 2.7 min, tune 1.2 to 1.8 min, duty 1.0 to 1.1 min,
+startup 0.6 to 0.8 min, replica 0.1 to 1.6 min, and 54 s for the planted
+fault. Its supply figures were 62.25 % and 54.55 %, and the chip bench gave
+2.419 GHz and code 24 at typical, as by ``signoff sim`` above.

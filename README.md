@@ -37,8 +37,9 @@ logic is `rtl/test_counter.sv`.
 The table below gives each row of the specification with its worst figure
 over the corners and samples that its row names. Every figure comes from the
 schematic with estimated wire loads, in the `bash .ci/run` of 2026-12-23 on
-a clean clone of commit 9e2e02d (`signoff run signoff/hanvoc.toml`, report in
-`build/signoff/hanvoc/`), which ended SIGNOFF OPEN. The sign-off judges a
+a clean clone of commit 0ee3507 (`signoff run signoff/hanvoc.toml`, report in
+`build/signoff/hanvoc/`), which ended SIGNOFF OPEN in 23 minutes. Later
+commits change only docs. The sign-off judges a
 row that has mismatch samples on the typical samples only; the startup
 figures at the other corners come from `make startup-corners`
 (`signoff sim` once at each corner), and other corner figures from the
@@ -46,8 +47,8 @@ runs that the same bench made for its other rows.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| main_typical | 2.3 to 2.8 GHz | 2.42 GHz | chip, typ_1p20V_25C | met |
-| code | at most 1 count | 0.20 (code 24 at 2.42 GHz) | chip, typ_1p20V_25C | met |
+| main_typical | 2.3 to 2.8 GHz | 2.419 GHz | chip, typ_1p20V_25C | met |
+| code | at most 1 count | 0.19 (code 24 at 2.419 GHz) | chip, typ_1p20V_25C | met |
 | current | at most 14 mA | 9.70 mA | current, typ_1p20V_25C | met |
 | main_corners | 3.99 to 4.01 | 4 | chip, every corner | met |
 | startup_time | at most 20 ns | 0.66 ns worst of 10 samples; 0.46 to 0.96 ns at the other corners | startup | met |
