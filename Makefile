@@ -7,9 +7,10 @@ PYTHON ?= python3
 
 .PHONY: all test signoff sim startup-corners clean
 
-all: logic
+all: logic layout
 
 include rtl/logic.mk
+include layout/layout.mk
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -8,16 +8,20 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../spice/c2c.sp
-.options num_threads=1
+.options num_threads=1 method=gear reltol=1e-4
 .temp 25
 
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
 
+* Ring stage 4: its common mode is set against ground, not against VDD.
+* Swing is differential peak to peak, 0.3 V at the low end. Run fin at
+* 0.3g, 1.1g, 2.5g, 4g and 5.3g to cover the ring and the divider copy.
+.param vdd    = 1.2
 .param fin    = 2.5g
-.param ringcm = {vdd - 0.24}
-.param ringpk = 0.1
+.param ringcm = 0.8
+.param swing  = 0.45
 .csparam fin  = {fin}
 .csparam vmid = {vdd / 2}
 
@@ -28,8 +32,8 @@ ibias   0      nbias  50u
 xbdiode nbias  nbias  0      0    sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ring stage 4, about 1 kohm per side; the ac part drives the sides in antiphase
-vringp  ringp  0      dc {ringcm} ac 0.5     sin({ringcm} {ringpk} {fin} 0 0 0)
-vringn  ringn  0      dc {ringcm} ac 0.5 180 sin({ringcm} {ringpk} {fin} 0 0 180)
+vringp  ringp  0      dc {ringcm} ac 0.5     sin({ringcm} {swing / 4} {fin} 0 0 0)
+vringn  ringn  0      dc {ringcm} ac 0.5 180 sin({ringcm} {swing / 4} {fin} 0 0 180)
 rringp  ringp  inp    1k
 rringn  ringn  inn    1k
 
@@ -47,7 +51,11 @@ cload   clk_out 0     50f
 * ------------------------------------------------------------------------------
 
 .control
+* the duty loop settles in about 1 ns; three cycles at the lowest input
 let tsettle = 3n
+if tsettle < 3 / fin
+  let tsettle = 3 / fin
+end
 let tstop   = tsettle + 14 / fin
 let tmax    = 0.005 / fin
 tran 1p $&tstop 0 $&tmax

@@ -7,22 +7,29 @@
 .options num_threads=1 method=gear reltol=1e-4
 .param vdd=1.2
 
-vdd   vdd    0   {vdd}
-iref  vdd    ibias 50u
+* Power-up from 0 V with en low and the logic in reset; the ring is enabled
+* and the reference clock started once the bias loops have settled.
+.param tramp=20n
+.param tenable=20u
+.csparam tenable={tenable}
+
+vdd   vdd    0   pwl(0 0 {tramp} {vdd})
+iref  vdd    ibias pwl(0 0 {tramp} 50u)
 vtun  vtsrc  0   0.6
 rtun  vtsrc  vtune 50
-ven   ensrc  0   pulse(0 {vdd} 1n 20p 20p 1 2)
+ven   ensrc  0   pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
 ren   ensrc  en  50
-vten  tesrc  0   {vdd}
+vten  tesrc  0   pwl(0 0 {tramp} {vdd})
 rten  tesrc  test_en 50
 
+.include $ROOT/spice/hanvoc.sp
 xdut  vtune ibias en test_en clk_out clk_div vdd 0 hanvoc
 cload clk_out 0 50f
 
 * tester inputs of the logic, 50 ohm and 20 ps edges
-vref  refsrc 0   pulse(0 {vdd} 0 20p 20p 4.98n 10n)
+vref  refsrc 0   pulse(0 {vdd} {tenable} 20p 20p 4.98n 10n)
 rref  refsrc ref_clk 50
-vrst  rstsrc 0   pwl(0 0 3n 0 3.02n {vdd})
+vrst  rstsrc 0   pwl(0 0 {tenable+3n} 0 {tenable+3.02n} {vdd})
 rrst  rstsrc rst_n 50
 vwin  winsrc 0   0
 rwin  winsrc win 50
@@ -47,13 +54,6 @@ adac  [done_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
 * the logic's input pins, kit gate load
 cclk  clk_div 0 5f
 
-* Operating-point guesses: without them the whole-chip operating point fails
-* on some mismatch samples and ngspice falls back to a transient.
-.nodeset v(xdut.va)=0.7 v(xdut.vb2)=0.3 v(xdut.itail)=0.37 v(xdut.vbx)={vdd-0.85}
-.nodeset v(xdut.p1)={vdd-0.29} v(xdut.n1)={vdd-0.29} v(xdut.p2)={vdd-0.29} v(xdut.n2)={vdd-0.29}
-.nodeset v(xdut.p3)={vdd-0.29} v(xdut.n3)={vdd-0.29} v(xdut.p4)={vdd-0.29} v(xdut.n4)={vdd-0.29}
-.nodeset v(xdut.xrep.oc)={vdd-0.29} v(xdut.xrep.oh)={vdd-0.3} v(xdut.xrep.ol)={vdd-0.28}
-.nodeset v(xdut.xrep.xc)={vdd-0.55}
 
 * ------------------------------------------------------------------------------
 * Run
@@ -64,17 +64,20 @@ set wr_singlescale
 set wr_vecnames
 save vdd xdut.p4 xdut.n4 clk_div done c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11
 * 20 ps print step (5 ps before): 2.419 GHz and code 24 against 2.420 GHz and
-* code 24 at typ_1p20V_25C
-tran 20p 430n
+* code 24 at typ_1p20V_25C in the first cut; steps up to 5 ns while held
+let tstop = tenable + 430n
+let tsave = tenable - 10n
+let tread = tenable + 428n
+tran 20p $&tstop $&tsave 5n uic
 let vhalf = mean(v(vdd)) / 2
 
 * code read once it is valid
 let code = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-  meas tran level find v(c$bit) at=428n
+  meas tran level find v(c$bit) at=$&tread
   let code = code + (level gt vhalf) * 2^$bit
 end
-meas tran done_level find v(done) at=428n
+meas tran done_level find v(done) at=$&tread
 let valid = done_level gt vhalf
 echo "code = $&code"
 echo "code_valid = $&valid"
@@ -82,7 +85,7 @@ echo "code_valid = $&valid"
 let p4 = v(xdut.p4)
 let n4 = v(xdut.n4)
 let clkdiv = v(clk_div)
-let settle = time * 0 + 100n
+let settle = time * 0 + tenable + 100n
 let half = time * 0 + vhalf
 let codes = time * 0 + code
 let window = time * 0 + 16

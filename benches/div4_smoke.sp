@@ -17,9 +17,10 @@
 * Stimulus
 * ------------------------------------------------------------------------------
 
+.param vdd    = 1.2
 .param fin    = 2.5g
-.param ringcm = {vdd - 0.24}
-.param ringpk = 0.1
+.param ringcm = 0.8
+.param ringpk = 0.11
 .csparam fin  = {fin}
 .csparam vmid = {vdd / 2}
 

@@ -1,9 +1,11 @@
-* replica: loop stability, device margins and output common mode
+* replica: bias loop stability, headroom and load currents
 
 * ------------------------------------------------------------------------------
 * Bench
 * ------------------------------------------------------------------------------
 
+* The bias blocks and the ring alone, held by en, at an operating point of
+* their own; the buffers and the divider are left out.
 .options num_threads=1
 .param vdd=1.2
 
@@ -11,43 +13,72 @@ vdd   vdd    0   {vdd}
 iref  vdd    ibias 50u
 vtun  vtsrc  0   0.2
 rtun  vtsrc  vtune 50
-ven   en     0   {vdd}
+ven   en     0   0
 
-xbias ibias nbias pbias vref vcm vsw vdd 0 bias
-xv2i  vtune vref nbias pbias itail vdd 0 v2i
-xrep  itail nbias pbias vcm vsw va_amp va vb2_amp vb2 vbx vdd 0 replica
-xcore en itail va vb2 vbx p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 ring_core
+xbias ibias nbias pbias vref vdd 0 bias
+xv2i  vtune vref nbias pbias yref ix vdd 0 v2i
+xsrv  ysum yref ix va_amp va vbx pbias vdd 0 va_servo
+xrep  tailg tl_amp tl_in va vb2_amp vb2 vbx nbias pbias vdd 0 replica
+xcore en tailg va vb2 vbx ysum p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 ring_core
 
 * loop probes, voltage and current injection for each loop
-vpa   va_amp  va   dc 0 ac 0
-ipa   0       va   dc 0 ac 0
-vpb   vb2_amp vb2  dc 0 ac 0
-ipb   0       vb2  dc 0 ac 0
+vpt   tl_amp  tl_in dc 0 ac 0
+ipt   0       tl_in dc 0 ac 0
+vpb   vb2_amp vb2   dc 0 ac 0
+ipb   0       vb2   dc 0 ac 0
+vpa   va_amp  va    dc 0 ac 0
+ipa   0       va    dc 0 ac 0
+
+* Operating-point guesses near the typical solution; without them the
+* solver can settle in the dead state of the loops.
+.nodeset v(va)=0.7 v(vb2)=0.3 v(tailg)=0.45 v(tl_in)=0.7 v(ysum)=0.1 v(yref)=0.1
+.nodeset v(p1)=0.8 v(n1)=0.8 v(p2)=0.8 v(n2)=0.8 v(p3)=0.8 v(n3)=0.8 v(p4)=0.8 v(n4)=0.8
+.nodeset v(xrep.oc)=0.8 v(xrep.oh)=0.79 v(xrep.ol)=0.82 v(xrep.vcm)=0.8
 
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
 
+* Each loop is opened at its amplifier output by a voltage and a current
+* probe, combined as in Tian's method. A loop whose gain never reaches 1 has
+* no margin to print, and its figure is left out.
 .control
 let pm_worst = 1000
 let cm_pm_worst = 1000
-let ugf_worst = 1e12
-let cm_ugf_worst = 0
-let i2_worst = 1
+let servo_pm_worst = 1000
+let crossings_missing = 0
 let vb2_worst = 10
+let vsd1_worst = 10
+let tail_worst = 10
 let cm_dev_worst = 0
+let i2_ratio_floor = -1
+let i2_open_floor = -1
+let pass = 0
 
 foreach vt 0.2 1.0
   alter vtun dc = $vt
-
-  * operating point and margins
   op
-  let i2 = @n.xrep.xlh.xm2.nsg13_lv_pmos[ids]
-  let cm_dev = abs((v(p1) + v(n1)) / 2 - v(vcm))
+
+  * Headroom at the balanced point of stage 2. Device currents come from
+  * the replica, whose closed load carries I_tail/8 in its sink and a quarter
+  * of a ring load's I2, so that the figures keep their names on the drawn
+  * core's extraction, whose devices are renumbered.
+  let vsd1 = v(vdd) - v(p2)
+  let tail_v = v(xcore.x2.tail)
   let vb2_now = v(vb2)
-  echo "replica at vtune $vt: opened-load M2 $&i2 A, vb2 $&vb2_now V, va $&v(va) V, stage common mode off by $&cm_dev V"
-  if i2 < i2_worst
-    let i2_worst = i2
+  let itail = 8 * @n.xrep.xsc.nsg13_lv_nmos[ids]
+  let i2 = 4 * abs(@n.xrep.xlc.xm2.nsg13_lv_pmos[ids])
+  let i2_heavy = abs(@n.xrep.xlh.xm2.nsg13_lv_pmos[ids])
+  let i2_light = abs(@n.xrep.xll.xm2.nsg13_lv_pmos[ids])
+  let ratio = i2 / itail
+  let cm_dev = abs(v(xrep.oc) - v(xrep.vcm))
+  echo "replica at vtune $vt: M1 source-drain $&vsd1 V, tail drain $&tail_v V, vb2 $&vb2_now V"
+  echo "replica at vtune $vt: I_tail $&itail A, ring I2 $&i2 A, I2/I_tail $&ratio, opened M2 $&i2_heavy A and $&i2_light A"
+  if vsd1 < vsd1_worst
+    let vsd1_worst = vsd1
+  end
+  if tail_v < tail_worst
+    let tail_worst = tail_v
   end
   if vb2_now < vb2_worst
     let vb2_worst = vb2_now
@@ -55,74 +86,128 @@ foreach vt 0.2 1.0
   if cm_dev > cm_dev_worst
     let cm_dev_worst = cm_dev
   end
+  * the first pass is the floor, vtune 0.2 V
+  if pass = 0
+    let i2_ratio_floor = ratio
+    let i2_open_floor = i2_heavy
+    if i2_light < i2_open_floor
+      let i2_open_floor = i2_light
+    end
+  end
+  let pass = pass + 1
 
-  * swing loop, voltage then current injection; the margin is taken from
-  * the phase at low frequency, and a loop positive there gets -180
-  alter vpa acmag = 1
-  ac dec 20 10k 10g
-  let tv = -v(va_amp) / v(va)
+  * swing loop
+  alter vpt acmag = 1
+  ac dec 20 1k 10g
+  let tv = -v(tl_amp) / v(tl_in)
   set first = $curplot
-  alter vpa acmag = 0
-  alter ipa acmag = 1
-  ac dec 20 10k 10g
-  alter ipa acmag = 0
-  let ti = -i(vpa) / (i(vpa) + 1)
+  alter vpt acmag = 0
+  alter ipt acmag = 1
+  ac dec 20 1k 10g
+  alter ipt acmag = 0
+  let ti = -i(vpt) / (i(vpt) + 1)
   let tv2 = {$first}.tv
   let loop = (tv2 * ti - 1) / (tv2 + ti + 2)
   let mag = abs(loop)
   let phase = 180 / pi * cph(loop)
-  meas ac ugf when mag = 1
-  meas ac phase_ugf find phase when mag = 1
-  let pm = 180 + phase_ugf - 360 * floor((phase[0] + 180) / 360)
-  if abs(phase[0] - 360 * floor((phase[0] + 180) / 360)) > 90
-    let pm = -180
-  end
-  if pm < pm_worst
-    let pm_worst = pm
-  end
-  if ugf < ugf_worst
-    let ugf_worst = ugf
+  if vecmax(mag) < 1
+    let crossings_missing = crossings_missing + 1
+    echo "swing loop at vtune $vt: loop gain below 1 at every frequency, no margin"
+  else
+    meas ac ugf when mag = 1
+    meas ac phase_ugf find phase when mag = 1
+    let margin = 180 + phase_ugf - 360 * floor((phase[0] + 180) / 360)
+    if abs(phase[0] - 360 * floor((phase[0] + 180) / 360)) > 90
+      let margin = -180
+    end
+    let ugf_mhz = ugf / 1e6
+    echo "swing loop at vtune $vt: unity gain at $&ugf_mhz MHz, margin $&margin deg"
+    if margin < pm_worst
+      let pm_worst = margin
+    end
   end
 
   * common-mode loop
   alter vpb acmag = 1
-  ac dec 20 10 10g
+  ac dec 20 1k 10g
   let tv = -v(vb2_amp) / v(vb2)
   set first = $curplot
   alter vpb acmag = 0
   alter ipb acmag = 1
-  ac dec 20 10 10g
+  ac dec 20 1k 10g
   alter ipb acmag = 0
   let ti = -i(vpb) / (i(vpb) + 1)
   let tv2 = {$first}.tv
   let loop = (tv2 * ti - 1) / (tv2 + ti + 2)
   let mag = abs(loop)
   let phase = 180 / pi * cph(loop)
-  meas ac cm_ugf when mag = 1
-  meas ac cm_phase_ugf find phase when mag = 1
-  let cm_pm = 180 + cm_phase_ugf - 360 * floor((phase[0] + 180) / 360)
-  if abs(phase[0] - 360 * floor((phase[0] + 180) / 360)) > 90
-    let cm_pm = -180
+  if vecmax(mag) < 1
+    let crossings_missing = crossings_missing + 1
+    echo "common-mode loop at vtune $vt: loop gain below 1 at every frequency, no margin"
+  else
+    meas ac ugf when mag = 1
+    meas ac phase_ugf find phase when mag = 1
+    let margin = 180 + phase_ugf - 360 * floor((phase[0] + 180) / 360)
+    if abs(phase[0] - 360 * floor((phase[0] + 180) / 360)) > 90
+      let margin = -180
+    end
+    let ugf_mhz = ugf / 1e6
+    echo "common-mode loop at vtune $vt: unity gain at $&ugf_mhz MHz, margin $&margin deg"
+    if margin < cm_pm_worst
+      let cm_pm_worst = margin
+    end
   end
-  if cm_pm < cm_pm_worst
-    let cm_pm_worst = cm_pm
-  end
-  if cm_ugf > cm_ugf_worst
-    let cm_ugf_worst = cm_ugf
+
+  * va servo
+  alter vpa acmag = 1
+  ac dec 20 1k 10g
+  let tv = -v(va_amp) / v(va)
+  set first = $curplot
+  alter vpa acmag = 0
+  alter ipa acmag = 1
+  ac dec 20 1k 10g
+  alter ipa acmag = 0
+  let ti = -i(vpa) / (i(vpa) + 1)
+  let tv2 = {$first}.tv
+  let loop = (tv2 * ti - 1) / (tv2 + ti + 2)
+  let mag = abs(loop)
+  let phase = 180 / pi * cph(loop)
+  if vecmax(mag) < 1
+    let crossings_missing = crossings_missing + 1
+    echo "va servo at vtune $vt: loop gain below 1 at every frequency, no margin"
+  else
+    meas ac ugf when mag = 1
+    meas ac phase_ugf find phase when mag = 1
+    let margin = 180 + phase_ugf - 360 * floor((phase[0] + 180) / 360)
+    if abs(phase[0] - 360 * floor((phase[0] + 180) / 360)) > 90
+      let margin = -180
+    end
+    let ugf_mhz = ugf / 1e6
+    echo "va servo at vtune $vt: unity gain at $&ugf_mhz MHz, margin $&margin deg"
+    if margin < servo_pm_worst
+      let servo_pm_worst = margin
+    end
   end
 end
 
-let ugf_mhz = ugf_worst / 1e6
-let cm_ugf_mhz = cm_ugf_worst / 1e6
-let i2_open_ua = i2_worst * 1e6
+if pm_worst < 1000
+  echo "pm_deg = $&pm_worst"
+end
+if cm_pm_worst < 1000
+  echo "cm_pm_deg = $&cm_pm_worst"
+end
+if servo_pm_worst < 1000
+  echo "servo_pm_deg = $&servo_pm_worst"
+end
 let cm_error_mv = cm_dev_worst * 1e3
-echo "pm_deg = $&pm_worst"
-echo "cm_pm_deg = $&cm_pm_worst"
-echo "ugf_mhz = $&ugf_mhz"
-echo "cm_ugf_mhz = $&cm_ugf_mhz"
-echo "i2_open_ua = $&i2_open_ua"
+let i2_open_ua = i2_open_floor * 1e6
+echo "crossings_missing = $&crossings_missing"
 echo "vb2_min_v = $&vb2_worst"
+echo "m1_vsd_min_v = $&vsd1_worst"
+echo "tail_min_v = $&tail_worst"
 echo "cm_error_mv = $&cm_error_mv"
+echo "i2_over_itail_floor = $&i2_ratio_floor"
+echo "i2_open_ua = $&i2_open_ua"
 .endc
 
 .end

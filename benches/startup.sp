@@ -13,6 +13,7 @@
 * in 4 to 6 of 10 samples of the uncrossed ring and fell back to a transient.
 .param tramp=20n
 .param tenable=20u
+.csparam tenable={tenable}
 
 vdd   vdd    0   pwl(0 0 {tramp} {vdd})
 iref  vdd    ibias pwl(0 0 {tramp} 50u)
@@ -23,6 +24,7 @@ ren   ensrc  en  50
 vten  tesrc  0   0
 rten  tesrc  test_en 50
 
+.include $ROOT/spice/hanvoc.sp
 xdut  vtune ibias en test_en clk_out clk_div vdd 0 hanvoc
 cload clk_out 0 50f
 cdiv  clk_div 0 10f
@@ -39,17 +41,19 @@ cdiv  clk_div 0 10f
 set wr_singlescale
 set wr_vecnames
 save xdut.p1 xdut.n1 xdut.p2 xdut.n2 xdut.p3 xdut.n3 xdut.p4 xdut.n4
-+    xdut.vref xdut.xbias.vraw xdut.xrep.oc xdut.vcm
-tran 2p 20.03u 19.98u 5n uic
++    xdut.ysum xdut.yref xdut.xrep.oc xdut.xrep.vcm
+let tstop = tenable + 30n
+let tsave = tenable - 20n
+tran 2p $&tstop $&tsave 5n uic
 
 * bias settled at enable
-meas tran vref_at   find v(xdut.vref)       at=20u
-meas tran vraw_at   find v(xdut.xbias.vraw) at=20u
-meas tran oc_at     find v(xdut.xrep.oc)    at=20u
-meas tran vcm_at    find v(xdut.vcm)        at=20u
-let vref_error_mv = abs(vraw_at - vref_at) * 1e3
-let cm_error_mv   = abs(oc_at - vcm_at) * 1e3
-echo "vref_error_mv = $&vref_error_mv"
+meas tran ysum_at   find v(xdut.ysum)       at=$&tenable
+meas tran yref_at   find v(xdut.yref)       at=$&tenable
+meas tran oc_at     find v(xdut.xrep.oc)    at=$&tenable
+meas tran vcm_at    find v(xdut.xrep.vcm)   at=$&tenable
+let servo_error_mv = abs(ysum_at - yref_at) * 1e3
+let cm_error_mv    = abs(oc_at - vcm_at) * 1e3
+echo "servo_error_mv = $&servo_error_mv"
 echo "cm_error_mv = $&cm_error_mv"
 
 let p1 = v(xdut.p1)
@@ -61,9 +65,9 @@ let n3 = v(xdut.n3)
 let p4 = v(xdut.p4)
 let n4 = v(xdut.n4)
 * mid-point of the en edge at tenable
-let enable = time * 0 + 20.00001u
-let band_low = time * 0 + 1.3e9
-let band_high = time * 0 + 5.0e9
+let enable = time * 0 + tenable + 10p
+let band_low = time * 0 + 1.1e9
+let band_high = time * 0 + 5.3e9
 wrdata startup.dat p1 n1 p2 n2 p3 n3 p4 n4 enable band_low band_high
 .endc
 

@@ -1,5 +1,5 @@
 * supply: frequency shift from 1.08 V to 1.32 V at fixed tuning, against the
-* frequency at the corner's own supply
+* frequency at the corner's own supply, and the shift of I2
 
 * ------------------------------------------------------------------------------
 * Bench
@@ -8,59 +8,81 @@
 .options num_threads=1 method=gear reltol=1e-4
 .param vdd=1.2
 
-vdd   vdd    0   {vdd}
-iref  vdd    ibias 50u
+* Each run starts from power-up at its own supply, with no operating point:
+* supply and ibias ramp from 0 V with en low, and the ring is enabled once the
+* vref filter and the bias loops have settled. vsup is the run's supply; a
+* behavioural supply and enable gave time steps too small near enable.
+.param tramp=20n
+.param tenable=20u
+.param vsup={vdd}
+.csparam tenable={tenable}
+.csparam vnominal={vdd}
+
+vdd   vdd    0   pwl(0 0 {tramp} {vsup})
+iref  vdd    ibias pwl(0 0 {tramp} 50u)
 vtun  vtsrc  0   0.2
 rtun  vtsrc  vtune 50
-* enable follows whichever supply the run uses
-ben   ensrc  0   v = v(vdd) * min(max((time - 1n) / 20p, 0), 1)
+ven   ensrc  0   pwl(0 0 {tenable} 0 {tenable+20p} {vsup})
 ren   ensrc  en  50
 vten  tesrc  0   0
 rten  tesrc  test_en 50
 
+.include $ROOT/spice/hanvoc.sp
 xdut  vtune ibias en test_en clk_out clk_div vdd 0 hanvoc
 cload clk_out 0 50f
 cdiv  clk_div 0 10f
-
-* Operating-point guesses: without them the whole-chip operating point fails
-* on some mismatch samples and ngspice falls back to a transient.
-.nodeset v(xdut.va)=0.7 v(xdut.vb2)=0.3 v(xdut.itail)=0.37 v(xdut.vbx)={vdd-0.85}
-.nodeset v(xdut.p1)={vdd-0.29} v(xdut.n1)={vdd-0.29} v(xdut.p2)={vdd-0.29} v(xdut.n2)={vdd-0.29}
-.nodeset v(xdut.p3)={vdd-0.29} v(xdut.n3)={vdd-0.29} v(xdut.p4)={vdd-0.29} v(xdut.n4)={vdd-0.29}
-.nodeset v(xdut.xrep.oc)={vdd-0.29} v(xdut.xrep.oh)={vdd-0.3} v(xdut.xrep.ol)={vdd-0.28}
-.nodeset v(xdut.xrep.xc)={vdd-0.55}
 
 * ------------------------------------------------------------------------------
 * Runs, three tuning points at both supply ends and at the corner's supply
 * ------------------------------------------------------------------------------
 
-* A 10 ps print step (2 ps before) lets truncation error set the time step:
-* 62.25 % against 62.47 % at typ_1p20V_25C and 54.55 % against 54.73 % at
-* slow_1p08V_110C, in a third of the time.
+* reset takes each new supply and clears the tuning input, which is set
+* again after it. Steps up to 5 ns while the ring is held; truncation error sets the step
+* once it runs. Figures are taken from 6 ns after enable.
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.p4 xdut.n4
-let vnominal = @vdd[dc]
+save xdut.p4 xdut.n4 xdut.ysum xdut.yref @n.xdut.xrep.xlc.xm2.nsg13_lv_pmos[ids]
+let tstop = tenable + 16n
+let tsave = tenable - 10n
 
 foreach vt 0.2 0.6 1.0
+  alterparam vsup = $&vnominal
+  reset
   alter vtun dc = $vt
-  alter vdd dc = $&vnominal
-  tran 10p 16n
+  tran 10p $&tstop $&tsave 5n uic
+  meas tran ysum_at find v(xdut.ysum) at=$&tenable
+  meas tran yref_at find v(xdut.yref) at=$&tenable
+  let servo_error_mv = abs(ysum_at - yref_at) * 1e3
+  echo "supply nom at vtune $vt: servo error $&servo_error_mv mV at enable"
+
+  * I2 of the replica's closed load, which takes va from the ring's servo;
+  * the post script reads it at the first saved point, 10 ns before enable
   let p4 = v(xdut.p4)
   let n4 = v(xdut.n4)
-  let settle = time * 0 + 6n
+  let settle = time * 0 + tenable + 6n
+  let i2 = abs(@n.xdut.xrep.xlc.xm2.nsg13_lv_pmos[ids])
   set dump = supply_{$vt}_nom.dat
-  wrdata $dump p4 n4 settle
+  wrdata $dump p4 n4 settle i2
 
   foreach supply 1.08 1.32
-    alter vdd dc = $supply
-    tran 10p 16n
+  alterparam vsup = $supply
+  reset
+  alter vtun dc = $vt
+    tran 10p $&tstop $&tsave 5n uic
+    meas tran ysum_at find v(xdut.ysum) at=$&tenable
+    meas tran yref_at find v(xdut.yref) at=$&tenable
+    let servo_error_mv = abs(ysum_at - yref_at) * 1e3
+    echo "supply $supply at vtune $vt: servo error $&servo_error_mv mV at enable"
+
+    * I2 of the replica's closed load, which takes va from the ring's servo;
+  * the post script reads it at the first saved point, 10 ns before enable
     let p4 = v(xdut.p4)
     let n4 = v(xdut.n4)
-    let settle = time * 0 + 6n
+    let settle = time * 0 + tenable + 6n
+    let i2 = abs(@n.xdut.xrep.xlc.xm2.nsg13_lv_pmos[ids])
     set dump = supply_{$vt}_{$supply}.dat
-    wrdata $dump p4 n4 settle
+    wrdata $dump p4 n4 settle i2
   end
 end
 .endc

@@ -151,13 +151,131 @@ now sits 0.29 V below VDD, and the same bench gives 2.60 GHz with the output
 buffer and divider in place. The extra 50 mV comes out of the pair and tail
 headroom at slow_1p08V_m40C, where the stack has not been rechecked.
 
-6 Open failures
+6 Second cut: the tuning current sets the loads
+===============================================
+
+The notes below were met while the second cut was built. Unless a note says
+otherwise, the figures come from by-hand transients of the bias blocks and
+the ring (supply ramp from 0 V, en low, then enabled) at typ_1p20V_25C, or
+from ``signoff sim`` of the named bench.
+
+6.1 M2 body effect
+------------------
+
+With the stage common mode referenced to ground (about 0.75 V at typical),
+M2's source sat 0.45 V below its body at VDD, its threshold rose, and the
+common-mode loop railed vb2 at 0 V with the closed replica output still 50 mV
+high. M2 now sits in an n-well of its own tied to its source, and M2 is twice
+as wide (4 um fingers) with half the series resistor (l=0.6u), so vb2 stays
+near 0.1 V at the top of the tuning range (``replica.vb2_min_v``).
+
+6.2 Opened loads at 5/8 and 3/8
+-------------------------------
+
+At the floor of the tuning range the swing loop asked for more tail current
+than the heavier opened load's M2 could pass (I2 below I_tail/8), that M2 cut
+off and the loops fell into a relaxation cycle of about 80 ns with the
+closed replica output dropping to ground. The opened loads are back at 9/16
+and 7/16 of I_tail, with a 70 mV reference.
+
+6.3 Swing loop output and tail cap
+----------------------------------
+
+The swing amplifier's output has to sit above its input pairs' sources (0.4
+V) and still turn on the PMOS that feeds the tail diode at 1.08 V. With a
+8u/2u PMOS mirror it sat at 0.5 V, the input devices went into triode and
+the loop gain fell below 1. The mirror is now wide (low source-gate drop) and
+the PMOS 64 um wide. Without a limit the loop could also rail the tails,
+which starved every load's M3 of headroom and held the servo at VDD; a pbias
+mirror in series now caps the ring tails at 1.2 mA. The loop gain stays
+below 1 at the top of the tuning range (``replica.crossings_missing``,
+pending).
+
+6.4 I_X taken from the tail line
+--------------------------------
+
+With I_X at 0.375 I_tail from the tail line, the swing loop reached the va
+servo through yref, and at the floor (I2 near 30 uA) the loops ran in a
+relaxation cycle and the ring did not start. I_X now follows the tuning
+current (an equal second output of the v2i, 0.75 I_V per load). The same
+transient then gave 1.29 GHz at the floor, 4.31 GHz at the top and 0.1 % of
+supply shift at a tuning input of 0.6 V, with ideal v2i currents.
+
+6.5 va servo
+------------
+
+A 16u/8u second stage put 1.7 pF on the first stage's output and a second
+pole near the unity-gain frequency (23 deg of margin at 0.6 V). A short second
+stage then left 8 mV of systematic offset, because the first stage's output
+settled at its gate-source voltage and not the mirror's; an 8u/8u mirror also
+left the PMOS inputs 0.07 V of drain headroom at the floor, where y sits near
+0.05 V. The mirror is now 16u/4u, the second stage a 16u/4u device at the
+mirror's density, and the Miller capacitor 3 pF with a 2.5 kohm zero
+resistor. The replica bench gives 62 deg to 64 deg of margin at both ends and
+the tune bench 0.1 mV of servo error at enable.
+
+6.6 Output buffer oscillating while held
+----------------------------------------
+
+The new c2c holds its duty with a feedback loop around an AC-coupled
+inverter chain, and with no input it oscillates by itself. With the ring
+held, clk_out toggled and the startup bench ran past 5 minutes. The c2c
+bias (and the divider's, which also needs test_en) is now switched off while
+en is low. Switching the c2c's mirrors straight onto nbias at enable dipped
+nbias by 0.12 V, the replica loops moved the ring's common mode by 0.15 V and
+the ring died 15 ns after starting; each switched bias now has a diode of its
+own fed from pbias.
+
+6.7 The drawn core
+------------------
+
+The extracted core carries 38 fF to 44 fF of wiring on each ring node against
+the 9 fF estimated in the schematic, mostly from the generated finger strips.
+Two failures followed on the extraction (tune bench, typ_1p20V_25C):
+
+- The held ring ran at 0.4 V peak to peak before enable, with the 4 um PMOS
+  short across stage 1. A by-hand run of the extracted netlist with a 16 um
+  short held it still, and the short is now 16 um in both the schematic and
+  the layout.
+- At the top of the tuning range (v2i ceiling 90 uA, I2 near 360 uA) the
+  ring did not oscillate at all, and a larger swing reference (70 mV and 92
+  mV) did not help. With the ceiling at 60 uA (I2 near 240 uA) a by-hand run
+  gave 3.45 GHz and 506 mV.
+
+The frequency at a tuning input of 0.6 V then fell to 1.86 GHz (startup
+bench); vref was lowered by 0.04 V (2.5 kohm above nbias) to bring it back
+toward 2.5 GHz.
+
+7 Open failures
 ===============
 
 The failures below are not fixed in this cut. Each stands on the pending
 list with its best figure.
 
-6.1 Frequency spread over mismatch
+7.1 Frequency spread over mismatch
+----------------------------------
+
+Not measured on the second cut yet. ``make mismatch`` (30 seeds at both
+tuning ends) is not built.
+
+7.2 Output buffer bandwidth
+---------------------------
+
+The second c2c holds 50 % to 53.6 % duty from 0.3 GHz to 4.0 GHz at typical
+(its own smoke bench) but gives fewer than ten cycles at 5.3 GHz at typical
+and at the slow corners, the top of the ring span.
+
+8 First-cut open failures
+=========================
+
+The failures below were seen on the first cut and are kept as they were
+written.
+
+
+The failures below are not fixed in this cut. Each stands on the pending
+list with its best figure.
+
+8.1 Frequency spread over mismatch
 ----------------------------------
 
 Over ten mismatch samples at typ_1p20V_25C the startup bench gives 2.09 GHz
@@ -169,7 +287,7 @@ offset. Larger error-amplifier devices (w=2u l=4u) did not change this. A
 larger reference needs a larger current step between the opened loads, which
 cuts M2 off at the low end of the tuning range (note 2.2).
 
-6.2 Supply shift
+8.2 Supply shift
 ----------------
 
 The supply bench gives 47 % at typ_1p20V_25C against the 8 % limit. The
@@ -178,7 +296,7 @@ at 1.08 V for the same swing reference, because the output conductance of M1
 and of the sinks, which the swing loop reads as part of the load, moves with
 the supply. I2 and with it gm1 and the load inductance then follow VDD.
 
-6.3 Output buffer bandwidth
+8.3 Output buffer bandwidth
 ---------------------------
 
 The c2c stops toggling above about 3 GHz at typical (its own smoke bench, 3.5

@@ -3,11 +3,14 @@ Hanvoc design review table
 ==========================
 
 The plan was reviewed before design, and a second reading of the plan found
-two more cases (S1, S2). A review of the first cut found L1 to L9 and R12 to
-R21; of those, only L4 and L6 have been acted on so far and are in the table,
-the rest wait for the second cut. The table below lists every finding with its failing case, its
-severity, the fix and the test or run that covers it. A finding whose part is
-not built yet names that part and stands on the pending list.
+two more cases (S1, S2). A review of the first cut found L1 to L9, and two
+reviews of its revision found R12 to R21. The second cut changed the revised
+partition in one point, I_X following the tuning current rather than the
+tail, and that change was reviewed after it was built (C rows). The table
+below lists every finding with its failing case, its severity, the fix and
+the test or run that covers it. A finding whose part is not built yet names
+that part and stands on the pending list. Rows of the first cut (R1 to S2)
+describe the first cut where the second cut has replaced a part.
 
 .. list-table::
    :header-rows: 1
@@ -113,25 +116,205 @@ not built yet names that part and stands on the pending list.
        linear and M2 runs at a smaller overdrive.
      - ``replica.vb2_min_v`` at every corner, row ``vb2_headroom``
        (0.1 V or more).
+   * - L1
+     - Frequency followed the supply, 47 % to 62 %: the tail drain, vref and
+       the ring's I2 all moved with VDD.
+     - breaks supply_shift
+     - Second cut: the v2i sets every load's I2 through the va servo, the
+       stage common mode is referenced to ground from a stack replica, and
+       vref is the ibias pin voltage.
+     - ``supply.shift_pct`` and ``supply.i2_shift_pct`` (own row
+       ``i2_supply``) at every corner.
+   * - L2
+     - Frequency followed mismatch, 1.79 GHz to 3.01 GHz over ten seeds.
+     - breaks tune_low, tune_high, swing
+     - Second cut: I2 is set by the v2i and the servo, and the ring's eight
+       loads average inside the servo loop.
+     - The rows' own ten samples in CI; ``make mismatch`` (30 seeds) is not
+       built yet (pending).
+   * - L3
+     - The top of the tuning range fell to 2.21 GHz at slow_1p08V_m40C with
+       the tail in triode.
+     - breaks tune_high
+     - Ground-referenced common mode: a 2 um pair device at the pair's
+       density above a tail drain of about 0.2 V from pbias.
+     - ``tune`` at every corner, ``replica.tail_min_v`` and
+       ``replica.m1_vsd_min_v`` (own rows ``tail_headroom``,
+       ``m1_headroom``).
    * - L4
      - en low did not stop a running ring: the stage 1 PMOS short was too
        weak, and after a supply ramp with en low the ring already ran.
      - breaks the enable function
      - Stage 1's pair is opened from its tail by a run switch, a hold pair
        carries the tail current to both outputs, and the PMOS short stays
-       (design note 4.2).
-     - ``startup.hold_mv`` (stage 4 peak to peak while held, after a supply
-       ramp) at every corner and ten samples. One by-hand run at
-       slow_1p08V_m40C stopped a running ring and started it again (design
-       note 4.2); the bench that does this at every corner is not built yet.
+       (design note 4.2), 16 um wide since the drawn core (design note 6.7).
+     - ``restart`` bench: a running ring held by en for 30 ns and enabled
+       again (own rows ``restart_stop`` and ``restart_mode``) at every
+       corner; ``startup.hold_mv`` after a supply ramp.
+   * - L5
+     - The output buffer stopped above about 3 GHz and its duty followed
+       mismatch.
+     - breaks duty
+     - New c2c: AC-coupled inverter chain whose mean output is held at its
+       threshold by a resistive loop, so duty holds by construction; its
+       bias is off while en is low, because it oscillates with no input.
+     - ``duty`` at every corner and 20 samples; ``c2c_smoke`` by hand to
+       5.3 GHz, which it does not reach (design note 7.2, pending).
    * - L6
      - Benches depended on the whole chip's operating point, and the
        uncrossed-ring fault errored instead of failing.
      - breaks runs and the planted fault
-     - The startup bench starts from a supply ramp with no operating point
-       and enables the ring once the bias has settled (design note 4.3).
-       The tune, supply, duty, current and chip benches still start from an
-       operating point.
-     - ``startup`` at every corner and ten samples, with ``vref_error_mv``
-       and ``cm_error_mv`` printed at enable; the planted fault
-       ``ring_uncrossed`` failing ``startup_mode`` by its figure.
+     - Every whole-chip bench (tune, supply, duty, startup, restart, chip,
+       current) starts from a supply ramp with uic and enables the ring
+       after 20 us; each prints the servo and common-mode errors at enable.
+       The replica bench runs the bias blocks and the ring alone.
+     - Every sample giving a value; the planted fault ``ring_uncrossed``
+       failing ``startup_mode`` by its figure.
+   * - L7
+     - Power-up takes microseconds because of the vref filter.
+     - weakens the datasheet
+     - None in the circuit; the benches hold the ring 20 us.
+     - The datasheet's power-up figure is not written yet (pending).
+   * - L8
+     - The chip bench took 6 to 13 minutes a corner and passed 20 minutes at
+       slow_1p08V_m40C.
+     - weakens the CI budget
+     - Not yet shortened; its time-out is 30 minutes.
+     - ``doc/bench_times.rst`` and the CI wall time.
+   * - L9
+     - The replica loops gave no stability figure at two corners.
+     - breaks replica_stability
+     - Second cut loops; every margin is printed at both tuning ends, and a
+       loop whose gain never reaches 1 is counted.
+     - ``replica.pm_deg``, ``cm_pm_deg``, ``servo_pm_deg`` and
+       ``crossings_missing`` (own row ``bias_loop_crossings``) at every
+       corner.
+   * - R12
+     - vb2 has no room at slow-cold once M2 is dense enough.
+     - blocks the design
+     - M2 in its own n-well (no body effect), 16 um wide, half the series
+       resistor (design note 6.1).
+     - ``replica.vb2_min_v`` (row ``vb2_headroom``) at every corner.
+   * - R13
+     - The replica loops have a dead state with va below M3's threshold.
+     - blocks start-up
+     - While the closed replica output is below one NMOS threshold a branch
+       pulls va up and turns the tail current off, and lets go above it.
+     - ``powerup`` from a supply ramp with uic at every corner (own rows
+       ``powerup_settles``, ``powerup_servo``).
+   * - R14
+     - The vtune device's drain at VDD takes the supply step at mid-range.
+     - breaks supply_shift
+     - The vtune device drains into a common-gate load matched to the vref
+       side.
+     - ``supply.i2_shift_pct`` at 0.2 V, 0.6 V and 1.0 V (row
+       ``i2_supply``).
+   * - R15
+     - The mismatch budget did not fit the tuning rows.
+     - breaks tune_low
+     - Typical ends of 1.55 GHz or less and 4.0 GHz or more.
+     - ``tune`` rows; the 30-seed run is not built (pending).
+   * - R16
+     - An opened-load replica turning va cannot meet the mismatch target.
+     - breaks current or tune rows
+     - The partition of plan section 6.2.
+     - ``current.idd_ma``; the 30-seed run is not built (pending).
+   * - R17
+     - An open-loop va generator does not copy the ring's M3.
+     - breaks supply_shift
+     - The va servo holds the mean of the ring's eight y nodes at yref.
+     - ``supply.i2_shift_pct``, ``replica.servo_pm_deg`` (row
+       ``servo_stability``).
+   * - R18
+     - At the floor the lower opened load's M2 cuts off.
+     - blocks the design at 0.2 V
+     - Opened loads at 9/16 and 7/16 of I_tail (5/8 and 3/8 still cut off,
+       design note 6.2).
+     - ``replica.i2_open_ua`` and ``i2_over_itail_floor`` at 0.2 V (row
+       ``opened_m2_on``) at every corner.
+   * - R19
+     - The new temperature coefficient breaks tune_low at fast-cold.
+     - breaks tune_low
+     - Typical floor near 1.3 GHz; span of 1.1 GHz to 5.3 GHz for the
+       buffers.
+     - ``tune`` at every corner.
+   * - R20
+     - The 2.5 % mismatch target cannot be met with an open-loop M3 copy.
+     - breaks tune rows
+     - The servo, with 40 um2 PMOS inputs and a 64 um2 mirror.
+     - The 30-seed run is not built (pending).
+   * - R21
+     - The current budget no longer held.
+     - removes the current margin
+     - Replica at quarter scale kept; the tail ceiling is lower than planned
+       (about 0.6 mA).
+     - ``current.idd_ma``.
+   * - C1
+     - The V2I's undegenerated weak-inversion pair steers the whole span
+       within about 0.15 V of vref: about 17 GHz/V at mid-range, 1.6 times
+       that over temperature, near zero 0.15 V either side.
+     - breaks the V2I as the specification describes it
+     - Not built yet: degenerate the pair (about 2 kohm a leg) with vref
+       raised to keep the tail's headroom.
+     - ``v2i_smoke`` by hand; no bench prints the tuning gain yet.
+   * - C2
+     - The opened loads compare a step of I_tail/32 against M1 and sink
+       mismatch of a quarter-scale instance, and the closed load's I2 is an
+       open-loop copy through va: sigma of I_tail estimated near 26 % at the
+       floor.
+     - breaks swing over mismatch
+     - Not built yet: M2 replicas fed straight from I_V and tail copies.
+     - ``tune.swing_mv`` over ten samples; the 30-seed run is not built.
+   * - C3
+     - At slow_1p08V_m40C the V2I tail sits near 0.05 V at vtune 0.2 V, and
+       below 0 V with fast resistors.
+     - breaks tune_low at the slow corners
+     - Not built yet: vref that tracks an NMOS gate-source voltage.
+     - ``tune`` at every corner; the V2I tail voltage is not printed yet.
+   * - C4
+     - The swing loop's unity-gain frequency rises 2.5 to 3.6 times from the
+       ceiling to the floor, where its margin was estimated at 23 to 27 deg.
+     - breaks replica_stability at the floor
+     - The dominant pole is now 3 pF (design note 6.3); the margin is
+       printed at both ends.
+     - ``replica.pm_deg`` at every corner.
+   * - C5
+     - The c2c oscillates with no input: a stopped ring with en high still
+       gives clk_out and a code, and with en low and test_en high clk_div
+       stops without the logic's clear.
+     - breaks the test procedure for a stopped ring
+     - Partly: the buffers' bias is off while en is low (design note 6.6).
+       The logic is not yet cleared by en, and no activity detector exists.
+     - The logic bench with en dropped in mid-window is not built
+       (pending).
+   * - C6
+     - The servo reference's MX finger drains into yref, so its
+       source-drain voltage follows VDD while the ring's MX do not.
+     - breaks the 1 % I2 supply rule
+     - Not built yet: cascode the reference finger at an x-level replica.
+     - ``supply.i2_shift_pct`` (row ``i2_supply``).
+   * - C7
+     - With I_X at 0.75 I_V, M3 carries up to 0.9 of I_X at the floor at
+       typical and 1.2 at -40 C, so x slews.
+     - weakens tune_low margin
+     - Not built yet: a fixed ibias share in I_X.
+     - ``tune`` and ``startup`` at slow_1p08V_m40C.
+   * - C8
+     - A tuning step moves every I_X through vbx before the servo acts: a
+       right-half-plane zero in the tuning path.
+     - weakens the tuning bandwidth
+     - Not built yet: filter vbx below the servo's bandwidth.
+     - No bench yet.
+   * - C9
+     - A supply droop lands on the tail driver's gate, and the swing loop
+       winds up at the 1.2 mA cap.
+     - weakens lock on a droop
+     - The dominant-pole capacitor returns to VDD; no clamp against windup
+       yet.
+     - No bench steps the supply within a run yet.
+   * - C10
+     - Tuning-path noise (reference resistor, averaging arms, servo inputs,
+       V2I pair) estimated near -75 dBc/Hz at 1 MHz.
+     - weakens the stretch row
+     - Not built yet.
+     - The noise bench is not built (pending).

@@ -255,17 +255,49 @@ def bench_startup(folder):
 
 
 def bench_supply(folder, tunings=("0.2", "0.6", "1.0")):
-    """Largest change from 1.08 V to 1.32 V, as a share of f at the corner's supply."""
-    shifts = []
+    """Largest change from 1.08 V to 1.32 V, as a share of the value at the corner's supply.
+
+    shift_pct is the ring frequency's, i2_shift_pct that of I2, read at the
+    dump's first point, while the ring is still held.
+    """
+    shifts, i2_shifts = [], []
     for tuning in tunings:
-        freqs = {}
+        freqs, currents = {}, {}
         for supply in ("1.08", "nom", "1.32"):
             waves = read_wrdata(os.path.join(folder, f"supply_{tuning}_{supply}.dat"))
             time = column(waves, "time")
             start = float(column(waves, "settle")[0])
             freqs[supply] = frequency(time, differential(waves, 4), start)
+            currents[supply] = float(column(waves, "i2")[0])
+            if currents[supply] <= 0:
+                raise MeasureError(f"no I2 at vtune {tuning}, supply {supply}")
         shifts.append(abs(freqs["1.32"] - freqs["1.08"]) / freqs["nom"] * 100)
-    return {"shift_pct": worst(shifts, "max")}
+        i2_shifts.append(abs(currents["1.32"] - currents["1.08"]) / currents["nom"] * 100)
+    return {"shift_pct": worst(shifts, "max"), "i2_shift_pct": worst(i2_shifts, "max")}
+
+
+def bench_restart(folder):
+    """A running ring stopped by en and started again.
+
+    stop_mv is the stage 4 swing over the last third of the time en is low,
+    and mode_ok the mode after the second enable.
+    """
+    waves = read_wrdata(os.path.join(folder, "restart.dat"))
+    time = column(waves, "time")
+    stop = float(column(waves, "disable")[0])
+    again = float(column(waves, "reenable")[0])
+    band = (float(column(waves, "band_low")[0]), float(column(waves, "band_high")[0]))
+    if not stop < again < time[-1]:
+        raise MeasureError("disable and re-enable times out of order")
+    stages = [differential(waves, stage) for stage in (1, 2, 3, 4)]
+    quiet = time > again - (again - stop) / 3
+    figures = {"stop_mv": hold_swing(time[quiet], stages[3][quiet], again) * 1e3}
+    settled = time[-1] - (time[-1] - again) / 3
+    ok, freq, lags = mode_ok(time, stages, settled, band)
+    figures["mode_ok"] = ok
+    if ok:
+        figures["f_ghz"] = freq / 1e9
+    return figures
 
 
 def bench_duty(folder):
@@ -299,6 +331,7 @@ BENCHES = {
     "startup": bench_startup,
     "supply": bench_supply,
     "duty": bench_duty,
+    "restart": bench_restart,
     "chip": bench_chip,
 }
 

@@ -6,111 +6,134 @@
 .subckt c2c inp inn out nbias vdd vss
 
 * ------------------------------------------------------------------------------
+* Input coupling
+* ------------------------------------------------------------------------------
+
+* The ring's common mode sits 0.75 V to 0.85 V above ground whatever VDD is,
+* too low for a tail source under the pair at 1.08 V, so the pair runs from
+* its own bias near 0.85 VDD.
+xcia    inp    gp     cap_cmim w=8u  l=8u
+xcib    inn    gn     cap_cmim w=8u  l=8u
+
+* 100 kohm: high-pass corner near 20 MHz with 96 fF
+xrgp    gp     pbias  vss  rhigh w=0.5u l=36.8u b=0
+xrgn    gn     pbias  vss  rhigh w=0.5u l=36.8u b=0
+
+* 25 and 150 kohm, 7 uA
+xrbt    vdd    pbias  vss  rhigh w=0.5u l=9.2u  b=0
+xrbb    pbias  vss    vss  rhigh w=0.5u l=55.2u b=0
+
+* ------------------------------------------------------------------------------
 * Preamplifier
 * ------------------------------------------------------------------------------
 
-* 150 uA, three reference units
-xptail  ptail  nbias  vss    vss  sg13_lv_nmos w=12u l=1u    ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* 200 uA, four reference units
+xptail  ptail  nbias  vss    vss  sg13_lv_nmos w=16u l=1u    ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u
 
 * one 2 um gate per side is all the ring sees
-xpre    prn    inp    ptail  vss  sg13_lv_nmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xpren   prp    inn    ptail  vss  sg13_lv_nmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xpre    pan    gp     ptail  vss  sg13_lv_nmos w=2u   l=0.13u      as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xpren   pap    gn     ptail  vss  sg13_lv_nmos w=2u   l=0.13u      as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
-* 4 kohm: gain near 2 at 3 GHz, output common mode VDD - 0.3 V
-xrprp   vdd    prp    vss  rppd w=1u l=15.3u b=0
-xrprn   vdd    prn    vss  rppd w=1u l=15.3u b=0
-
-* ------------------------------------------------------------------------------
-* Amplifier A, high output while inp is above inn
-* ------------------------------------------------------------------------------
-
-* 100 uA, two reference units
-xtaila  taila  nbias  vss    vss  sg13_lv_nmos w=8u  l=1u    ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-
-* 2 um pair, driven by the preamplifier
-xina    mira   prp    taila  vss  sg13_lv_nmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xinna   a      prn    taila  vss  sg13_lv_nmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-
-* 2 um mirror puts the diode level near the 0.62 V inverter threshold
-xmira   mira   mira   vdd    vdd  sg13_lv_pmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xouta   a      mira   vdd    vdd  sg13_lv_pmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* 2.5 kohm: a 0.25 V drop keeps the next tail out of triode at 1.08 V
+xrpap   vdd    pap    vss  rppd w=1u l=9.3u b=0
+xrpan   vdd    pan    vss  rppd w=1u l=9.3u b=0
 
 * ------------------------------------------------------------------------------
-* Amplifier B, the mirror image of A
+* Limiting amplifier
 * ------------------------------------------------------------------------------
 
-* Path B carries the complement. Its duty error from the threshold offset is
-* opposite to path A, so coupling the two paths cancels it.
+* 300 uA each, six reference units
+xltail  ltail  nbias  vss    vss  sg13_lv_nmos w=24u l=1u    ng=4 as=6.36p  ad=4.56p  ps=38.12u pd=25.52u
+xmtail  mtail  nbias  vss    vss  sg13_lv_nmos w=24u l=1u    ng=4 as=6.36p  ad=4.56p  ps=38.12u pd=25.52u
 
-xtailb  tailb  nbias  vss    vss  sg13_lv_nmos w=8u  l=1u    ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinb    mirb   prn    tailb  vss  sg13_lv_nmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xinnb   b      prp    tailb  vss  sg13_lv_nmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmirb   mirb   mirb   vdd    vdd  sg13_lv_pmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xoutb   b      mirb   vdd    vdd  sg13_lv_pmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* 4 um pairs: gain near 1.7 per stage at 5 GHz
+xlim    pbp    pan    ltail  vss  sg13_lv_nmos w=4u   l=0.13u ng=2 as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u
+xlimn   pbn    pap    ltail  vss  sg13_lv_nmos w=4u   l=0.13u ng=2 as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u
+xmid    prn    pbp    mtail  vss  sg13_lv_nmos w=4u   l=0.13u ng=2 as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u
+xmidn   prp    pbn    mtail  vss  sg13_lv_nmos w=4u   l=0.13u ng=2 as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u
 
-* ------------------------------------------------------------------------------
-* First inverters
-* ------------------------------------------------------------------------------
-
-* smallest load on the amplifier outputs
-xinv1an a1     a      vss    vss  sg13_lv_nmos w=1u  l=0.13u      as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xinv1ap a1     a      vdd    vdd  sg13_lv_pmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xinv1bn b1     b      vss    vss  sg13_lv_nmos w=1u  l=0.13u      as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xinv1bp b1     b      vdd    vdd  sg13_lv_pmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-
-* A third of the first inverters: stronger coupling here latches the paths
-* while the amplifier swing is still small.
-xcpl1an b1     a1     vss    vss  sg13_lv_nmos w=0.3u l=0.13u     as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcpl1ap b1     a1     vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u     as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xcpl1bn a1     b1     vss    vss  sg13_lv_nmos w=0.3u l=0.13u     as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcpl1bp a1     b1     vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u     as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* 2 kohm, then 2.4 kohm: 0.7 V peak to peak per side into the inverters
+xrpbp   vdd    pbp    vss  rppd w=1u l=7.4u b=0
+xrpbn   vdd    pbn    vss  rppd w=1u l=7.4u b=0
+xrprp   vdd    prp    vss  rppd w=1u l=9u   b=0
+xrprn   vdd    prn    vss  rppd w=1u l=9u   b=0
 
 * ------------------------------------------------------------------------------
-* Second inverters
+* Coupling and duty loop
 * ------------------------------------------------------------------------------
 
-* fanout of two from the first inverters
-xinv2an a2     a1     vss    vss  sg13_lv_nmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xinv2ap a2     a1     vdd    vdd  sg13_lv_pmos w=4u  l=0.13u      as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xinv2bn b2     b1     vss    vss  sg13_lv_nmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xinv2bp b2     b1     vdd    vdd  sg13_lv_pmos w=4u  l=0.13u      as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+* 61 fF, eight times the load on ga
+xcca    prn    ga     cap_cmim w=6.4u l=6.4u
+xccb    prp    gb     cap_cmim w=6.4u l=6.4u
 
-* half the second inverters: the main edge averaging between the paths
-xcpl2an b2     a2     vss    vss  sg13_lv_nmos w=1u  l=0.13u      as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xcpl2ap b2     a2     vdd    vdd  sg13_lv_pmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xcpl2bn a2     b2     vss    vss  sg13_lv_nmos w=1u  l=0.13u      as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xcpl2bp a2     b2     vdd    vdd  sg13_lv_pmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* The only dc path into ga is this 50 kohm from out, three inversions on.
+* It holds the mean of ga at the mean of out, so the chain settles where out
+* is high for the fraction of VDD at which the first inverter switches,
+* whatever the preamplifier waveform, delays and mismatch further on.
+* 50 kohm with 61 fF settles in about 1 ns.
+xrfb    out    ga     vss  rhigh w=0.5u l=18.4u b=0
+
+* ------------------------------------------------------------------------------
+* Inverter chain
+* ------------------------------------------------------------------------------
+
+* first inverter: 1.5/3 um, the most the preamplifier drives at 5 GHz
+xs1n    a1     ga     vss    vss  sg13_lv_nmos w=1.5u l=0.13u      as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
+xs1p    a1     ga     vdd    vdd  sg13_lv_pmos w=3u   l=0.13u      as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+
+* fanout of two, then three into the driver
+xs2n    a2     a1     vss    vss  sg13_lv_nmos w=2u   l=0.13u      as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xs2p    a2     a1     vdd    vdd  sg13_lv_pmos w=4u   l=0.13u      as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
 * ------------------------------------------------------------------------------
 * Output driver
 * ------------------------------------------------------------------------------
 
-* b2 is low while inp is above inn, so out follows inp
-* 6/12 um keeps full swing into 50 fF at 3 GHz
-xdrvn   out    b2     vss    vss  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xdrvp   out    b2     vdd    vdd  sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+* out follows inp; 6/12 um gives full swing into 50 fF at 5.3 GHz fast
+xdrvn   out    a2     vss    vss  sg13_lv_nmos w=6u   l=0.13u ng=2 as=2.04p  ad=1.14p  ps=13.36u pd=6.76u
+xdrvp   out    a2     vdd    vdd  sg13_lv_pmos w=12u  l=0.13u ng=4 as=3.18p  ad=2.28p  ps=20.12u pd=13.52u
 
-* equal load on a2, so both paths keep the same delay
-xdumn   spare  a2     vss    vss  sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xdump   spare  a2     vdd    vdd  sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+* ------------------------------------------------------------------------------
+* Dummy load on prp
+* ------------------------------------------------------------------------------
+
+* same coupling and first inverter as path a, biased on itself
+xdumn   b1     gb     vss    vss  sg13_lv_nmos w=1.5u l=0.13u      as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
+xdump   b1     gb     vdd    vdd  sg13_lv_pmos w=3u   l=0.13u      as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+xrdum   b1     gb     vss  rhigh w=0.5u l=18.4u b=0
+
+* ------------------------------------------------------------------------------
+* Squelch
+* ------------------------------------------------------------------------------
+
+* Without an input the duty loop runs the chain as a ring oscillator. With
+* nbias off (the divider copy outside test mode) ga is held low and out
+* stays high. With the bias on and the ring stopped it still free-runs.
+xsqn    off    nbias  vss    vss  sg13_lv_nmos w=1u   l=1u         as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xsqp    off    vss    vdd    vdd  sg13_lv_pmos w=0.5u l=8u         as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xsqg    ga     off    vss    vss  sg13_lv_nmos w=0.5u l=0.13u      as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * ------------------------------------------------------------------------------
 * Wiring
 * ------------------------------------------------------------------------------
 
+cw_gp     gp     vss  1f    $ wire estimate and cap bottom plate
+cw_gn     gn     vss  1f    $ wire estimate and cap bottom plate
+cw_pbias  pbias  vss  1f    $ wire estimate
 cw_ptail  ptail  vss  0.5f  $ wire estimate
-cw_prp    prp    vss  1f    $ wire estimate
-cw_prn    prn    vss  1f    $ wire estimate
-cw_taila  taila  vss  0.5f  $ wire estimate
-cw_tailb  tailb  vss  0.5f  $ wire estimate
-cw_mira   mira   vss  0.5f  $ wire estimate
-cw_mirb   mirb   vss  0.5f  $ wire estimate
-cw_a      a      vss  1f    $ wire estimate
-cw_b      b      vss  1f    $ wire estimate
+cw_pap    pap    vss  1f    $ wire estimate
+cw_pan    pan    vss  1f    $ wire estimate
+cw_ltail  ltail  vss  0.5f  $ wire estimate
+cw_mtail  mtail  vss  0.5f  $ wire estimate
+cw_pbp    pbp    vss  1f    $ wire estimate
+cw_pbn    pbn    vss  1f    $ wire estimate
+cw_prp    prp    vss  1.5f  $ wire estimate and cap bottom plate
+cw_prn    prn    vss  1.5f  $ wire estimate and cap bottom plate
+cw_ga     ga     vss  1f    $ wire estimate
+cw_gb     gb     vss  1f    $ wire estimate
 cw_a1     a1     vss  1f    $ wire estimate
+cw_a2     a2     vss  1.5f  $ wire estimate
 cw_b1     b1     vss  1f    $ wire estimate
-cw_a2     a2     vss  1f    $ wire estimate
-cw_b2     b2     vss  1f    $ wire estimate
-cw_spare  spare  vss  1f    $ wire estimate
+cw_off    off    vss  0.5f  $ wire estimate
 
 .ends c2c

@@ -4,10 +4,10 @@
 * ==============================================================================
 
 * The gate of M1 is a port: the ring ties it to x, the replica's opened loads
-* take it from the closed load. Parameter s scales the load by its finger count
+* take it from the closed load. y is a port for the va servo's averaging. Parameter s scales the load by its finger count
 * (ring 1, replica 0.25), so that the replica keeps the ring's finger widths.
 
-.subckt casfai out x gate va vb2 vbx vdd vss s=1
+.subckt casfai out x gate y va vb2 vbx vdd vss s=1
 .param nf={4*s}
 .param ja={0.34u+(nf-1)/2*0.38u}
 .param jp={(nf-1)/2+1}
@@ -16,12 +16,14 @@
 XM1 out gate vdd vdd sg13_lv_pmos w={10u*nf} l=0.2u ng={nf}
 + as={10u*ja} ad={10u*ja} ps={2*(10u*jp+ja)} pd={2*(10u*jp+ja)}
 
-* sense device, strong inversion sets 1/gm2 near the swing resistance
-XM2 s2 vb2 y vdd sg13_lv_pmos w={2u*nf} l=0.13u ng={nf}
-+ as={2u*ja} ad={2u*ja} ps={2*(2u*jp+ja)} pd={2*(2u*jp+ja)}
+* sense device in its own n-well tied to its source: with the body at vdd
+* its threshold rose so far that vb2 could not hold a ground-referenced
+* output common mode
+XM2 s2 vb2 y s2 sg13_lv_pmos w={4u*nf} l=0.13u ng={nf}
++ as={4u*ja} ad={4u*ja} ps={2*(4u*jp+ja)} pd={2*(4u*jp+ja)}
 
 * M2 degeneration, keeps vb2 above ground at ss and -40 C
-XRS out s2 vss rppd w=1u l={1.2u/s} b=0
+XRS out s2 vss rppd w=1u l={0.6u/s} b=0
 
 * common-gate cascode, gate is the tuning node va
 XM3 x va y vss sg13_lv_nmos w={3u*nf} l=0.13u ng={nf}
@@ -31,13 +33,15 @@ XM3 x va y vss sg13_lv_nmos w={3u*nf} l=0.13u ng={nf}
 XMX x vbx vdd vdd sg13_lv_pmos w={1.5u*nf} l=0.5u ng={nf}
 + as={1.5u*ja} ad={1.5u*ja} ps={2*(1.5u*jp+ja)} pd={2*(1.5u*jp+ja)}
 
-* sink at y, 0.15 V at I_tail = 0.3 mA
-XRY y vss vss rppd w=2u l={6u/s} b=0
+* sink at y, about 0.4 kohm: y carries I2 + I_X, and below 0.3 V at the
+* ceiling so that M3 stays saturated
+XRY y vss vss rppd w=2u l={3u/s} b=0
 
-* wire estimates
+* Wire loads scaled from the drawn core's extraction (x 20 fF, y 18 fF, s2
+* 12 fF in a ring load); the replica's loads are not drawn and take s of them
 cw_out out vss {5f*s}
-cw_x   x   vss {2f*s}
-cw_y   y   vss {2f*s}
-cw_s2  s2  vss {1f*s}
+cw_x   x   vss {20f*s}
+cw_y   y   vss {18f*s}
+cw_s2  s2  vss {12f*s}
 
 .ends casfai

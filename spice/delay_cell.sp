@@ -3,7 +3,7 @@
 * Ring stage: NMOS pair with two CASFAI loads
 * ==============================================================================
 
-.subckt delay_cell inp inn outp outn tailg run hold va vb2 vbx vdd vss
+.subckt delay_cell inp inn outp outn tailg run hold va vb2 vbx ysum vdd vss
 
 * input pair, gm/ID near 17 at typical
 XMA outn inp src vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
@@ -25,14 +25,20 @@ XHP outp hold tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u
 XHN outn hold tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * loads
-XLP outp xp xp va vb2 vbx vdd vss casfai
-XLN outn xn xn va vb2 vbx vdd vss casfai
+XLP outp xp xp yp va vb2 vbx vdd vss casfai
+XLN outn xn xn yn va vb2 vbx vdd vss casfai
+
+* y averaging arms of the va servo, 20 kohm each. The eight arms of the ring
+* are equal, so ysum is the mean of every y node and the 45 degree steps
+* between the stages cancel there.
+XRAP yp ysum vss rppd w=0.5u l=38u b=0
+XRAN yn ysum vss rppd w=0.5u l=38u b=0
 
 * differential loss at x, kills the inductive-side twin mode with no DC current
 XRX xp xn vss rppd w=0.5u l=60u b=0
 
-* wire estimates
-cw_tail tail vss 3f
-cw_src  src  vss 2f
+* wire loads of the drawn core's extraction
+cw_tail tail vss 39f
+cw_src  src  vss 38f
 
 .ends delay_cell

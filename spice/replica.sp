@@ -1,85 +1,138 @@
 * ==============================================================================
 * replica.sp
-* Quarter-scale load replica with swing and common-mode loops
+* Load replica: swing loop on the tail line, common-mode loop on vb2
 * ==============================================================================
 
-* The amplifier outputs (va_amp, vb2_amp) and the lines they drive (va, vb2)
-* are separate ports so that a loop-gain probe can sit between them. The top
-* level joins each pair.
+* The amplifier outputs (tl_amp, vb2_amp) and the nodes they drive (tl_in,
+* vb2) are separate ports so that a loop-gain probe can sit between them. The
+* top level joins each pair.
 
-.subckt replica itail nbias pbias vcm vsw va_amp va vb2_amp vb2 vbx vdd vss
-
-* ------------------------------------------------------------------------------
-* Replica loads
-* ------------------------------------------------------------------------------
-
-* closed load at I_tail/2, quarter scale
-XLC oc xc xc va vb2 vbx vdd vss casfai s=0.25
-XSC oc itail vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u pd=12.3u
-
-* opened loads at 9 I_tail/16 and 7 I_tail/16, M1 gate held at xc. The small
-* step between them keeps both M2 on at every tuning current.
-XLH oh xh xc va vb2 vbx vdd vss casfai s=0.25
-XSH oh itail vss vss sg13_lv_nmos w=9u l=0.5u ng=9 as=1.86p ad=1.86p ps=13.7u pd=13.7u
-XLL ol xl xc va vb2 vbx vdd vss casfai s=0.25
-XSL ol itail vss vss sg13_lv_nmos w=7u l=0.5u ng=7 as=1.48p ad=1.48p ps=11u pd=11u
+.subckt replica tailg tl_amp tl_in va vb2_amp vb2 vbx nbias pbias vdd vss
 
 * ------------------------------------------------------------------------------
-* I_X bias, 0.375 I_tail in each ring load
+* Replica loads, quarter scale, sinks copy the ring tail
 * ------------------------------------------------------------------------------
 
-XSX vbx itail vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u pd=12.3u
-XDX vbx vbx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* closed load at I_tail/2 (8 of the ring tail's 64 fingers)
+XLC oc xc xc yc va vb2 vbx vdd vss casfai s=0.25
+XSC oc tailg vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u pd=12.3u
+
+* opened loads at 9 I_tail/16 and 7 I_tail/16, M1 gate held at xc, so each
+* M2 carries I2 -+ I_tail/16 and their outputs differ by I_tail/8 times R_hf.
+* At 5/8 and 3/8 the heavier load's M2 cut off at the floor of the tuning
+* range and the loops fell into a relaxation cycle.
+XLH oh xh xc yh va vb2 vbx vdd vss casfai s=0.25
+XSH oh tailg vss vss sg13_lv_nmos w=9u l=0.5u ng=9 as=1.86p ad=1.86p ps=13.7u pd=13.7u
+XLL ol xl xc yl va vb2 vbx vdd vss casfai s=0.25
+XSL ol tailg vss vss sg13_lv_nmos w=7u l=0.5u ng=7 as=1.48p ad=1.48p ps=11u pd=11u
 
 * ------------------------------------------------------------------------------
-* Swing loop: va rises while ol - oh exceeds vcm - vsw (43 mV)
-* The reference is only 43 mV, so every device is large for matching and
-* long for linearity.
+* Swing reference, ground-referenced near the output level
 * ------------------------------------------------------------------------------
 
+* 50 uA through a kit resistor string: swh - swl, 55 mV, is the opened-load
+* step that gives about 0.4 V of ring swing
+XSP  swh  pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRSW swh  swl  vss rppd w=1u l=5.6u b=0
+XRSL swl  vss  vss rppd w=1u l=52u b=0
+
+* ------------------------------------------------------------------------------
+* Swing loop: the tail line falls while ol - oh exceeds swh - swl
+* ------------------------------------------------------------------------------
+
+* first stage, two NMOS pairs on one mirror, long enough for a gain near 60.
+* The mirror is wide for a low source-gate drop, because tl_amp must sit
+* well above the pair sources (0.4 V) and still turn XT2 on at 1.08 V.
 XTA ta nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XTB tb nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XA1 d1 ol ta vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XA2 va_amp oh ta vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XB1 d1 vsw tb vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XB2 va_amp vcm tb vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XP1 d1 d1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
-XP2 va_amp d1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
+XA1 d1 ol ta vss sg13_lv_nmos w=8u l=2u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
+XA2 tl_amp oh ta vss sg13_lv_nmos w=8u l=2u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
+XB1 d1 swl tb vss sg13_lv_nmos w=8u l=2u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
+XB2 tl_amp swh tb vss sg13_lv_nmos w=8u l=2u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
+XP1 d1 d1 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.24p ad=2.4p ps=21.36u pd=10.6u
+XP2 tl_amp d1 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.24p ad=2.4p ps=21.36u pd=10.6u
 
-* Power-up clamp: pulls va up while the closed output is still near ground,
-* because the swing loop alone holds va at ground with every load off.
-XSU va_amp oc vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dominant pole of the loop
+XCT tl_amp vdd cap_cmim w=45u l=45u
+
+* second stage: PMOS into the tail diode, an eighth of a ring tail; wide, so
+* that its gm per unit current, and the loop gain, stay high. XTL caps the
+* ring tails at 1.2 mA: without it the loop could rail the tails, which starved
+* every load's M3 of headroom and held the servo at vdd.
+XTL tlim  pbias vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=5.52p ad=4.32p ps=34.6u pd=25.9u
+XT2 tailg tl_in tlim vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=13.1p ad=12.2p ps=77.3u pd=71.2u
+XTD tailg tailg vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u pd=12.3u
+
+* ------------------------------------------------------------------------------
+* Common-mode reference: a pair device above a fixed tail drain
+* ------------------------------------------------------------------------------
+
+* A 2 um copy of the 32 um pair device at I_tail/32, the pair's density, with
+* its source at vts, 50 uA from pbias through 3 kohm. vcm then tracks the
+* NMOS corner and the tuning current, and not the supply.
+XQS qd   tailg vss  vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.53p ad=0.38p ps=3.73u pd=2.63u
+XQD qd   qd    vdd  vdd sg13_lv_pmos w=2u l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQM vcm  qd    vdd  vdd sg13_lv_pmos w=2u l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQP vcm  vcm   vts  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQF vts  pbias vdd  vdd sg13_lv_pmos w=8u l=1u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRT vts  vss   vss  rppd w=1u l=15u b=0
 
 * ------------------------------------------------------------------------------
 * Common-mode loop: vb2 holds oc at vcm, slow
 * ------------------------------------------------------------------------------
 
-* first stage, NMOS input because oc and vcm sit near VDD
+* first stage, NMOS input because oc and vcm sit near 0.75 V
 XTC tc nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XC1 d3 oc tc vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XC2 d4 vcm tc vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP3 d3 d3 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP4 d4 d3 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* PMOS second stage, because the first stage output never falls below the pair
-* tail, which sits high at 1.32 V. It reaches vb2 near 0.1 V and VDD alike, and
-* it runs at the current density of XP3 so that d4 balances at d3.
+* PMOS second stage at the density of XP3, so that d4 balances at d3; it
+* reaches vb2 near vss and near vdd alike
 XC5 vb2_amp d4 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XN5 vb2_amp nbias vss vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
 
 * Miller compensation, keeps this loop a decade below the swing loop
-XCM vb2_amp d4 cap_cmim w=20u l=20u
+XCM vb2_amp d4 cap_cmim w=45u l=45u
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+
+* With va below M3's threshold every load is off and every replica output
+* sits at vss, and the swing loop then raises the tail current, which holds
+* them there. While oc is below one NMOS threshold XSD is off, XSL lifts sg,
+* XSU pulls va up to about vdd - 0.6 V and XSH turns the tail current off;
+* above it the branch lets go and XSH is fully off.
+XSL sg  pbias vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSD sg  oc    vss vss sg13_lv_nmos w=2u   l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSU vdd sg    va  vss sg13_lv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSI sn  sg    vss vss sg13_lv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSN sn  pbias vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSH tl_amp sn vdd vdd sg13_lv_pmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire estimates
 cw_oc  oc  vss 3f
 cw_oh  oh  vss 3f
 cw_ol  ol  vss 3f
 cw_xc  xc  vss 3f
+cw_yc  yc  vss 1f
+cw_yh  yh  vss 1f
+cw_yl  yl  vss 1f
 cw_d1  d1  vss 1f
 cw_d3  d3  vss 1f
 cw_d4  d4  vss 1f
 cw_ta  ta  vss 1f
 cw_tb  tb  vss 1f
 cw_tc  tc  vss 1f
+cw_swh swh vss 2f
+cw_swl swl vss 2f
+cw_qd  qd  vss 1f
+cw_vcm vcm vss 3f
+cw_vts vts vss 2f
+cw_sg  sg  vss 1f
+cw_sn  sn  vss 1f
+cw_tlim tlim vss 2f
 
 .ends replica

@@ -3,16 +3,16 @@
 * Four-stage CASFAI ring with enable and start kick
 * ==============================================================================
 
-.subckt ring_core en itail va vb2 vbx p1 n1 p2 n2 p3 n3 p4 n4 vdd vss
+.subckt ring_core en tailg va vb2 vbx ysum p1 n1 p2 n2 p3 n3 p4 n4 vdd vss
 
 * ------------------------------------------------------------------------------
 * Stages, crossed once at the return
 * ------------------------------------------------------------------------------
 
-X1 n4 p4 p1 n1 itail en  d1  va vb2 vbx vdd vss delay_cell
-X2 p1 n1 p2 n2 itail vdd vss va vb2 vbx vdd vss delay_cell
-X3 p2 n2 p3 n3 itail vdd vss va vb2 vbx vdd vss delay_cell
-X4 p3 n3 p4 n4 itail vdd vss va vb2 vbx vdd vss delay_cell
+X1 n4 p4 p1 n1 tailg en  d1  va vb2 vbx ysum vdd vss delay_cell
+X2 p1 n1 p2 n2 tailg vdd vss va vb2 vbx ysum vdd vss delay_cell
+X3 p2 n2 p3 n3 tailg vdd vss va vb2 vbx ysum vdd vss delay_cell
+X4 p3 n3 p4 n4 tailg vdd vss va vb2 vbx ysum vdd vss delay_cell
 
 * ------------------------------------------------------------------------------
 * Enable and start kick
@@ -37,7 +37,9 @@ X4 p3 n3 p4 n4 itail vdd vss va vb2 vbx vdd vss delay_cell
 * the kick died away in 3 of 10 samples.
 
 * output short of stage 1; the outputs sit near 0.9 V, so a PMOS with its gate at 0 V
-XSHT p1 en n1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 0.3 kohm; 8 um stopped the held ring no faster
+* 16 um, about 80 ohm: on the extracted core a 4 um short (0.3 kohm) left the
+* held ring running at 0.4 V peak to peak, although the schematic stopped.
+XSHT p1 en n1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=2.72p ps=22.2u pd=17.4u
 
 * inverted en (d1) and its delayed copy (d3, ends the kick); long
 * channels set about 0.3 ns
@@ -48,23 +50,23 @@ XD2P d2 d1 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XD3N d3 d2 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XD3P d3 d2 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-XKS kick itail vss vss sg13_lv_nmos w=32u l=0.5u ng=32 as=6.23p ad=6.23p ps=45.5u pd=45.5u
+XKS kick tailg vss vss sg13_lv_nmos w=32u l=0.5u ng=32 as=6.23p ad=6.23p ps=45.5u pd=45.5u
 XKA kicka d3 kick vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XKR p1 en kicka vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* wire estimates, ring nodes carry the return run
-cw_p1    p1    vss 4f
-cw_n1    n1    vss 4f
-cw_p2    p2    vss 4f
-cw_n2    n2    vss 4f
-cw_p3    p3    vss 4f
-cw_n3    n3    vss 4f
-cw_p4    p4    vss 8f
-cw_n4    n4    vss 8f
-cw_kick  kick  vss 2f
-cw_kicka kicka vss 1f
-cw_d1    d1    vss 3f
-cw_d2    d2    vss 1f
-cw_d3    d3    vss 1f
+* Wire loads of the drawn core's extraction (typ_1p20V_25C, every capacitor
+* on the node summed), less the 5 fF that casfai puts on each output
+cw_p1    p1    vss 39f
+cw_n1    n1    vss 36f
+cw_p2    p2    vss 34f
+cw_n2    n2    vss 33f
+cw_p3    p3    vss 34f
+cw_n3    n3    vss 33f
+cw_p4    p4    vss 37f
+cw_n4    n4    vss 38f
+cw_kick  kick  vss 13f
+cw_d1    d1    vss 16f
+cw_d2    d2    vss 8f
+cw_d3    d3    vss 8f
 
 .ends ring_core

@@ -1,57 +1,112 @@
 * ==============================================================================
 * v2i.sp
-* Tuning voltage to ring tail current converter
+* Tuning voltage to load servo reference current
 * ==============================================================================
 
-* One mirror unit is 25 uA. The ceiling is the unit count of xm_pfix and the
-* floor is that count less the unit count of xm_qref (4 - 3 here, so 25 uA and
-* 100 uA in the itail diode, 0.2 mA and 0.8 mA in a ring tail). Each tail and
-* replica tail device carries half of the xm_qref count.
+* One NMOS unit is a 4u/8u finger at 2.5 uA. The floor is the finger count of
+* xm_ftail (5, 12.5 uA) and the span is that of xm_tail (19, 47.5 uA), so the
+* ceiling is their sum, 60 uA; xm_fref follows xm_ftail. nbias is not used.
+* iout feeds the servo's reference load and ix, an equal copy, the I_X bias.
 
-.subckt v2i vtune vref nbias pbias itail vdd vss
-
-* ------------------------------------------------------------------------------
-* Input pair
-* ------------------------------------------------------------------------------
-
-xm_tune      vdd   vtune stune vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u ; moderate inversion, lifts the tails off vss
-xm_ref       itail vref  sref  vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u ; matches xm_tune
-xr_deg       stune sref  vss       rppd         w=1u  l=15u  b=0                                       ; 3.9 kohm, full steering near 0.25 V either side
-
-cw_stune     stune vss 5f    ; wire estimate
-cw_sref      sref  vss 5f    ; wire estimate
+.subckt v2i vtune vref nbias pbias iout ix vdd vss
 
 * ------------------------------------------------------------------------------
-* Tail and its replica bias
+* Local reference
 * ------------------------------------------------------------------------------
 
-* With vtune low the tails sit near 0.15 V, too close to vss for a plain
-* mirror from nbias. Their gate comes from a replica of the pair in that state
-* instead, so the floor current is exact although the tails are not saturated
-* there. nbias is therefore left unconnected.
-xm_tail_tune stune tgate vss   vss sg13_lv_nmos w=3u  l=1u   m=1  as=1.02p ad=1.02p ps=6.68u  pd=6.68u  ; one and a half units
-xm_tail_ref  sref  tgate vss   vss sg13_lv_nmos w=3u  l=1u   m=1  as=1.02p ad=1.02p ps=6.68u  pd=6.68u  ; one and a half units
+xm_lref   lrefs  pbias  vdd    vdd  sg13_lv_pmos w=8u    l=1u          as=2.72p  ad=2.72p  ps=16.68u pd=16.68u ; one pbias unit, 51 uA at 0.38 V Vsd
+xm_lrefc  nloc   pcas   lrefs  vdd  sg13_lv_pmos w=80u   l=1u   ng=8   as=18.2p  ad=15.2p  ps=103.6u pd=83.04u ; holds xm_lref Vsd against VDD
+xm_ldioc  nloc   ncas   ldios  vss  sg13_lv_nmos w=152u  l=1u   ng=19  as=30.08p ad=30.08p ps=167.5u pd=167.5u ; cascode unit is an 8u/1u finger
+xm_ldio   ldios  nloc   vss    vss  sg13_lv_nmos w=76u   l=8u   ng=19  as=15.04p ad=15.04p ps=87.52u pd=87.52u ; 19 units; long L for matching
 
-xm_qref      tgate pbias vdd   vdd sg13_lv_pmos w=4u  l=1u   m=3  as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; three units, sets the tail current
-xr_rdrn      tgate rdrn  vss       rppd         w=1u  l=15u  b=0                                       ; drops 0.2 V, brings rdrn near itail
-xm_rref      rdrn  vref  rtop  vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u ; copy of xm_ref carrying both tails
-xr_rdeg      rtop  rbot  vss       rppd         w=1u  l=15u  b=0                                       ; copy of xr_deg
-xm_rtail_ref rtop  tgate vss   vss sg13_lv_nmos w=3u  l=1u   m=1  as=1.02p ad=1.02p ps=6.68u  pd=6.68u  ; copy of xm_tail_ref
-xm_rtail_tun rbot  tgate vss   vss sg13_lv_nmos w=3u  l=1u   m=1  as=1.02p ad=1.02p ps=6.68u  pd=6.68u  ; copy of xm_tail_tune
-xc_tgate     tgate vss             cap_cmim     w=26u l=26u                                            ; 1 pF, holds tgate against steps on vtune
-
-cw_tgate     tgate vss 10f   ; wire estimate
-cw_rdrn      rdrn  vss 5f    ; wire estimate
-cw_rtop      rtop  vss 5f    ; wire estimate
-cw_rbot      rbot  vss 5f    ; wire estimate
+cw_lrefs  lrefs  vss 5f
+cw_nloc   nloc   vss 60f
+cw_ldios  ldios  vss 20f
 
 * ------------------------------------------------------------------------------
-* Subtraction and output diode
+* Cascode lines
 * ------------------------------------------------------------------------------
 
-xm_pfix      itail pbias vdd   vdd sg13_lv_pmos w=4u  l=1u   m=4  as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; four units, the ceiling
-xm_out       itail itail vss   vss sg13_lv_nmos w=8u  l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u  pd=12.3u  ; one eighth of a ring tail, 1u fingers like every itail mirror
+* pcas sits 0.9 V below VDD, near 0.18 V at 1.08 V, so its sink runs at the
+* edge of saturation there.
+xm_pcasd  pcas   pcas   vdd    vdd  sg13_lv_pmos w=1u    l=3u          as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; Vsg 0.9 V at 5 uA
+xm_pcass  pcas   nloc   vss    vss  sg13_lv_nmos w=8u    l=8u   ng=2   as=2.72p  ad=1.52p  ps=17.36u pd=8.76u  ; two units
 
-cw_itail     itail vss 50f   ; wire estimate
+* Every NMOS unit runs at the same Vds of about 0.18 V, set by ncas.
+xm_ncasf  ncas   pbias  vdd    vdd  sg13_lv_pmos w=1u    l=1u          as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; about 6 uA
+xm_ncasd  ncas   ncas   vss    vss  sg13_lv_nmos w=2.2u  l=4u          as=0.748p ad=0.748p ps=5.08u  pd=5.08u  ; Vgs of a cascode plus 0.18 V
+
+* vb keeps the load masters at 0.17 V to 0.2 V Vsd.
+xm_vbd    vb     vb     vdd    vdd  sg13_lv_pmos w=3.2u  l=4u          as=1.088p ad=1.088p ps=7.08u  pd=7.08u  ; Vsg of xm_ctune plus that Vsd
+xm_vbsc   vb     ncas   vbss   vss  sg13_lv_nmos w=8u    l=1u          as=2.72p  ad=2.72p  ps=16.68u pd=16.68u ; one cascode unit
+xm_vbs    vbss   nloc   vss    vss  sg13_lv_nmos w=4u    l=8u          as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  ; one unit
+
+cw_pcas   pcas   vss 10f
+cw_ncas   ncas   vss 60f
+cw_vb     vb     vss 40f
+cw_vbss   vbss   vss 5f
+
+* ------------------------------------------------------------------------------
+* Tail and input pair
+* ------------------------------------------------------------------------------
+
+* With vtune at 0.2 V the tail sits at vref less the pair Vgs, 0.30 V to
+* 0.36 V, which leaves room for the tail cascode only in weak inversion.
+xm_tailc  tail   ncas   tails  vss  sg13_lv_nmos w=152u  l=1u   ng=19  as=29.6p  ad=29.6p  ps=164.6u pd=164.6u
+xm_tail   tails  nloc   vss    vss  sg13_lv_nmos w=76u   l=8u   ng=19  as=14.8p  ad=14.8p  ps=85.8u  pd=85.8u  ; 19 units, the span
+
+* Weak inversion keeps the pair Vgs low for the tail headroom and steers the
+* whole tail within 0.15 V either side of vref.
+xm_tune   dtune  vtune  tail   vss  sg13_lv_nmos w=240u  l=1u   ng=24  as=48.6p  ad=45.6p  ps=269.7u pd=249.1u
+xm_ref    dref   vref   tail   vss  sg13_lv_nmos w=240u  l=1u   ng=24  as=48.6p  ad=45.6p  ps=269.7u pd=249.1u ; matches xm_tune
+
+cw_tail   tail   vss 30f
+cw_tails  tails  vss 30f
+
+* ------------------------------------------------------------------------------
+* Tune side load
+* ------------------------------------------------------------------------------
+
+* A plain PMOS diode would put dtune near 0.55 V, below the xm_tune source at
+* vtune 1.0 V. xm_ctune instead holds dtune at vb plus its Vsg, 0.17 V to
+* 0.2 V under VDD, and its drain drives the master gate. Its bias current from
+* xm_ftail flows through xm_mtune too, and is the floor.
+xm_mtune  dtune  gtune  vdd    vdd  sg13_lv_pmos w=320u  l=2u   ng=32  as=63.8p  ad=60.8p  ps=352.8u pd=332.2u ; master, 7.5 uA to 90 uA
+xm_ctune  gtune  vb     dtune  vdd  sg13_lv_pmos w=40u   l=1u   ng=4   as=10.6p  ad=7.6p   ps=62.12u pd=41.52u
+xm_ftailc gtune  ncas   fttail vss  sg13_lv_nmos w=40u   l=1u   ng=5   as=8.6p   ad=8.6p   ps=48.3u  pd=48.3u
+xm_ftail  fttail nloc   vss    vss  sg13_lv_nmos w=20u   l=8u   ng=5   as=4.3p   ad=4.3p   ps=25.4u  pd=25.4u  ; 5 units, the floor
+
+cw_dtune  dtune  vss 30f
+cw_gtune  gtune  vss 60f
+cw_fttail fttail vss 5f
+
+* ------------------------------------------------------------------------------
+* Ref side load
+* ------------------------------------------------------------------------------
+
+* Copy of the tune side load, so that dref follows dtune over supply and
+* corners.
+xm_mref   dref   gref   vdd    vdd  sg13_lv_pmos w=320u  l=2u   ng=32  as=63.8p  ad=60.8p  ps=352.8u pd=332.2u
+xm_cref   gref   vb     dref   vdd  sg13_lv_pmos w=40u   l=1u   ng=4   as=10.6p  ad=7.6p   ps=62.12u pd=41.52u
+xm_frefc  gref   ncas   ftref  vss  sg13_lv_nmos w=40u   l=1u   ng=5   as=8.6p   ad=8.6p   ps=48.3u  pd=48.3u
+xm_fref   ftref  nloc   vss    vss  sg13_lv_nmos w=20u   l=8u   ng=5   as=4.3p   ad=4.3p   ps=25.4u  pd=25.4u  ; same count as xm_ftail
+
+cw_dref   dref   vss 30f
+cw_gref   gref   vss 30f
+cw_ftref  ftref  vss 5f
+
+* ------------------------------------------------------------------------------
+* Output
+* ------------------------------------------------------------------------------
+
+* The cascode is 8 times xm_ctune, so the output Vsd matches the master at the
+* floor and stays above Vdsat at the ceiling.
+xm_out    outs   gtune  vdd    vdd  sg13_lv_pmos w=320u  l=2u   ng=32  as=63.8p  ad=60.8p  ps=352.8u pd=332.2u ; copy of xm_mtune
+xm_outc   iout   vb     outs   vdd  sg13_lv_pmos w=320u  l=1u   ng=32  as=63.8p  ad=60.8p  ps=352.8u pd=332.2u
+xm_outx   outxs  gtune  vdd    vdd  sg13_lv_pmos w=320u  l=2u   ng=32  as=63.8p  ad=60.8p  ps=352.8u pd=332.2u ; copy for ix
+xm_outxc  ix     vb     outxs  vdd  sg13_lv_pmos w=320u  l=1u   ng=32  as=63.8p  ad=60.8p  ps=352.8u pd=332.2u
+
+cw_outs   outs   vss 30f
+cw_outxs  outxs  vss 30f
 
 .ends v2i

@@ -215,9 +215,104 @@ def test_supply_bench_takes_the_largest_shift(tmp_path, order):
         for supply, freq in (("1.08", 2.0e9), ("nom", 2.5e9), ("1.32", high)):
             time, value = sine(freq, amplitude=0.1)
             write_dump(tmp_path / f"supply_{tuning}_{supply}.dat", {
-                "time": time, "p4": value, "n4": -value, "settle": np.full_like(time, 1e-9)})
+                "time": time, "p4": value, "n4": -value, "settle": np.full_like(time, 1e-9),
+                "i2": np.full_like(time, 100e-6)})
     figures = ringmeas.bench_supply(str(tmp_path))
     assert figures["shift_pct"] == pytest.approx(24.0, rel=2e-3)
+
+
+def write_supply_case(folder, i2):
+    for tuning in ("0.2", "0.6", "1.0"):
+        for supply in ("1.08", "nom", "1.32"):
+            time, value = sine(2.5e9, amplitude=0.1)
+            write_dump(folder / f"supply_{tuning}_{supply}.dat", {
+                "time": time, "p4": value, "n4": -value, "settle": np.full_like(time, 1e-9),
+                "i2": np.full_like(time, i2(tuning, supply))})
+
+
+@pytest.mark.parametrize("worst_at", ["0.2", "1.0"])
+def test_supply_bench_i2_shift_takes_the_largest(tmp_path, worst_at):
+    # 110 uA against 100 uA at 1.32 V where worst_at, 101 uA elsewhere, over 100 uA nominal
+    def i2(tuning, supply):
+        if supply == "1.32":
+            return 110e-6 if tuning == worst_at else 101e-6
+        return 100e-6
+    write_supply_case(tmp_path, i2)
+    figures = ringmeas.bench_supply(str(tmp_path))
+    assert figures["i2_shift_pct"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["shift_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_supply_bench_i2_shift_keeps_its_sign_free_scale(tmp_path):
+    # a falling I2 counts as much as a rising one, against nominal not 1.08 V
+    def i2(tuning, supply):
+        return {"1.08": 120e-6, "nom": 100e-6, "1.32": 80e-6}[supply]
+    write_supply_case(tmp_path, i2)
+    assert ringmeas.bench_supply(str(tmp_path))["i2_shift_pct"] == pytest.approx(40.0, rel=1e-6)
+
+
+def test_supply_bench_without_i2_fails(tmp_path):
+    write_supply_case(tmp_path, lambda tuning, supply: 0.0)
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.bench_supply(str(tmp_path))
+
+
+def restart_case(folder, second):
+    """Ring running, stopped from 30 to 60 ns, then started again as second says."""
+    time = np.arange(0, 100e-9, 2e-12)
+    freq, stages = 2.5e9, {}
+    for stage in range(1, 5):
+        running = 0.2 * np.sin(2 * np.pi * freq * time - 2 * np.pi * 0.125 * (stage - 1))
+        if second == "twin":
+            again = 0.2 * np.sin(2 * np.pi * freq * time + 2 * np.pi * 0.125 * (stage - 1))
+        else:
+            again = running
+        wave = np.where(time < 30e-9, running, 0.0)
+        if second == "still_running":
+            wave = running
+        wave = np.where(time >= 60e-9, again, wave)
+        stages[f"p{stage}"] = wave / 2
+        stages[f"n{stage}"] = -wave / 2
+    write_dump(folder / "restart.dat", {"time": time, **stages,
+                                        "disable": np.full_like(time, 30e-9),
+                                        "reenable": np.full_like(time, 60e-9),
+                                        "band_low": np.full_like(time, 1.1e9),
+                                        "band_high": np.full_like(time, 5.3e9)})
+
+
+def test_restart_stopped_and_started_again(tmp_path):
+    restart_case(tmp_path, "good")
+    figures = ringmeas.bench_restart(str(tmp_path))
+    assert figures["stop_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["mode_ok"] == 1
+    assert figures["f_ghz"] == pytest.approx(2.5, rel=1e-3)
+
+
+def test_restart_ring_that_keeps_running_shows_its_swing(tmp_path):
+    restart_case(tmp_path, "still_running")
+    assert ringmeas.bench_restart(str(tmp_path))["stop_mv"] == pytest.approx(400.0, rel=1e-3)
+
+
+def test_restart_in_the_twin_mode_fails(tmp_path):
+    restart_case(tmp_path, "twin")
+    assert ringmeas.bench_restart(str(tmp_path))["mode_ok"] == 0
+
+
+def test_restart_times_out_of_order_fail(tmp_path):
+    restart_case(tmp_path, "good")
+    path = tmp_path / "restart.dat"
+    text = path.read_text().splitlines()
+    header = text[0].split()
+    swap = {header.index("disable"), header.index("reenable")}
+    rows = []
+    for line in text[1:]:
+        cells = line.split()
+        d, r = sorted(swap)
+        cells[d], cells[r] = cells[r], cells[d]
+        rows.append(" ".join(cells))
+    path.write_text("\n".join([text[0]] + rows) + "\n")
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.bench_restart(str(tmp_path))
 
 
 @pytest.mark.parametrize("code, error", [(25.0, 0.0), (24.0, 1.0), (27.0, 2.0)])

@@ -1,0 +1,63 @@
+* restart: a running ring stopped by en and started again
+
+* ------------------------------------------------------------------------------
+* Bench
+* ------------------------------------------------------------------------------
+
+.options num_threads=1 method=gear reltol=1e-4
+.param vdd=1.2
+
+* Power-up from 0 V with en low as in the startup bench; the ring then runs
+* for 30 ns, is held for 30 ns and is enabled again.
+.param tramp=20n
+.param tenable=20u
+.param tstop_en={tenable+30n}
+.param tagain={tenable+60n}
+.csparam tenable={tenable}
+.csparam tstop_en={tstop_en}
+.csparam tagain={tagain}
+
+vdd   vdd    0   pwl(0 0 {tramp} {vdd})
+iref  vdd    ibias pwl(0 0 {tramp} 50u)
+vtun  vtsrc  0   0.6
+rtun  vtsrc  vtune 50
+ven   ensrc  0   pwl(0 0 {tenable} 0 {tenable+20p} {vdd} {tstop_en} {vdd} {tstop_en+20p} 0
++                    {tagain} 0 {tagain+20p} {vdd})
+ren   ensrc  en  50
+vten  tesrc  0   0
+rten  tesrc  test_en 50
+
+.include $ROOT/spice/hanvoc.sp
+xdut  vtune ibias en test_en clk_out clk_div vdd 0 hanvoc
+cload clk_out 0 50f
+cdiv  clk_div 0 10f
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.control
+set wr_singlescale
+set wr_vecnames
+save xdut.p1 xdut.n1 xdut.p2 xdut.n2 xdut.p3 xdut.n3 xdut.p4 xdut.n4
+let tstop = tagain + 40n
+let tsave = tenable - 5n
+tran 2p $&tstop $&tsave 5n uic
+
+let p1 = v(xdut.p1)
+let n1 = v(xdut.n1)
+let p2 = v(xdut.p2)
+let n2 = v(xdut.n2)
+let p3 = v(xdut.p3)
+let n3 = v(xdut.n3)
+let p4 = v(xdut.p4)
+let n4 = v(xdut.n4)
+* mid-points of the en edges
+let disable = time * 0 + tstop_en + 10p
+let reenable = time * 0 + tagain + 10p
+let band_low = time * 0 + 1.1e9
+let band_high = time * 0 + 5.3e9
+wrdata restart.dat p1 n1 p2 n2 p3 n3 p4 n4 disable reenable band_low band_high
+.endc
+
+.end

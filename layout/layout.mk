@@ -1,0 +1,38 @@
+# ==============================================================================
+# layout.mk
+# Ring core layout, LVS netlist and picture
+# ==============================================================================
+
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT   = build/layout
+RING_SP  = spice/casfai.sp spice/delay_cell.sp spice/ring_core.sp
+
+# ring_core.tcl runs its EXTBlock fix in this Python, which needs klayout
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+
+.PHONY: layout layout-check layout-png
+
+layout: $(LAYOUT)/ring_core.gds $(LAYOUT)/ring_core_lvs.sp
+
+$(LAYOUT)/ring_core.gds: layout/ring_core.tcl
+	mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ring_core.tcl > $(LAYOUT)/magic.log 2>&1
+	test -s $@
+
+# signoff's LVS refuses the schematics' cw_ wire estimates (ideal capacitors),
+# so it reads this copy without them; the drawn cells get their own wrappers
+$(LAYOUT)/ring_core_lvs.sp: $(RING_SP)
+	mkdir -p $(LAYOUT)
+	cat $(RING_SP) | sed '/^cw_/d' > $@
+	printf '%s\n' '.subckt casfai_load out x y va vb2 vbx vdd vss' \
+	  'X1 out x x y va vb2 vbx vdd vss casfai s=1' '.ends casfai_load' \
+	  '.subckt delay_stage inp inn outp outn tailg run hold va vb2 vbx ysum vdd vss' \
+	  'X1 inp inn outp outn tailg run hold va vb2 vbx ysum vdd vss delay_cell' \
+	  '.ends delay_stage' >> $@
+
+layout-check: layout
+	signoff run signoff/ring_core.toml --only drc,lvs,pex -v
+
+layout-png: $(LAYOUT)/ring_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/ring_core.png

@@ -3,25 +3,31 @@
 Hanvoc is a tunable CML ring oscillator IP on IHP SG13G2 (1.2 V MOS only) for
 the clock-recovery loop of a 2.5 Gb/s transceiver. Four differential stages,
 each an NMOS pair loaded by two cascoded flipped active inductors (CASFAI),
-run at 2.5 GHz at a tuning input of 0.6 V. The cascode gate of every load is
-the tuning knob: a replica of the load turns it until the swing is back at its
-reference, while a V2I sets the tail current from the tuning voltage. A CML
-to CMOS buffer drives `clk_out`, and a static CML divide-by-4 clocks a
-SystemVerilog test-mode counter that a production tester reads.
+run near 2.5 GHz at a tuning input of 0.6 V. The tuning current sets the
+current I2 of every load's M2: a servo turns the cascode gates (`va`) until
+the mean of the eight loads' `y` nodes equals a reference load fed by the
+V2I. A quarter-scale replica of the load holds the swing by setting the tail
+current, and a slow loop holds the stage common mode, referenced to ground,
+through the M2 gates (`vb2`). A CML to CMOS buffer drives `clk_out`, and a
+static CML divide-by-4 clocks a SystemVerilog test-mode counter that a
+production tester reads.
 
-This is the first cut of the whole circuit on transistors. Nothing is drawn
-yet, and several rows of the specification are still missed at the slow and
-fast corners. `signoff/pending` lists every such row with its best figure.
+This is the second cut of the circuit. The ring core is drawn
+(`layout/ring_core.tcl`) and passes DRC and LVS, but the whole-circuit rows
+still run on its schematic with wire loads taken from its extraction.
+`signoff/pending` lists every row that is not met, with its figure, and
+every part not built yet.
 
 ## 1 Block diagram
 
 The signal path is drawn below.
 
 ```
- vtune ──► v2i ──► itail ────────────┬────────────► tails of ring_core (4)
- ibias ──► bias ──► nbias, pbias,    │
-                    vref, vcm, vsw   └─► replica ──► va  (cascode gates, 8 loads)
-                                                  └─► vb2 (M2 gates, 8 loads)
+ ibias ──► bias ──► nbias, pbias, vref
+ vtune ──► v2i ──► I_V/4 ──► va_servo ──► va  (cascode gates, 8 loads + replica)
+               └─► I_V/4 ──► vbx (I_X = 0.75 I_V in each load)
+ ring y nodes ──► ysum ──┘
+ replica ──► tailg (tails of ring_core, 4)   replica ──► vb2 (M2 gates)
 
  en ────► ring_core ── stage 4 ──► c2c ─────────────► clk_out   (CMOS, 50 fF)
                     ── stage 2 ──► div4 ──► c2c ────► clk_div   (f/4, CMOS)
@@ -30,7 +36,8 @@ The signal path is drawn below.
 ```
 
 Every analog block is one hand-written SPICE subcircuit under `spice/`, and the
-logic is `rtl/test_counter.sv`.
+logic is `rtl/test_counter.sv`. The ring core's layout is drawn by one Magic
+script from the kit's device generators.
 
 ## 2 Results
 
