@@ -30,7 +30,8 @@ sim: all
 
 # signoff run judges the sampled startup rows on the typical samples alone;
 # this runs the startup bench once at each other corner and judges the same
-# rows there against the locked limits (a stand-in, see signoff/pending)
+# rows there against the locked limits (a stand-in, see signoff/pending); a
+# miss of a row on the pending list is printed and does not fail, as in signoff
 OTHER_CORNERS = slow_1p08V_m40C slow_1p08V_110C fast_1p32V_m40C
 startup-corners: all
 	mkdir -p build/startup_corners
@@ -38,7 +39,7 @@ startup-corners: all
 	  signoff sim signoff/hanvoc.toml startup --corner $$c --samples 0 \
 	    --out build/startup_corners/$$c > build/startup_corners/$$c.log 2>&1 \
 	    || { cat build/startup_corners/$$c.log; exit 1; }; \
-	  $(PYTHON) scripts/corner_rows.py signoff/hanvoc.limits.toml \
+	  $(PYTHON) scripts/corner_rows.py --pending signoff/pending hanvoc signoff/hanvoc.limits.toml \
 	    build/startup_corners/$$c.log startup $$c startup_time startup_mode; \
 	done
 

@@ -69,3 +69,47 @@ def test_limits_are_read_not_assumed():
 def test_min_row_accepts_values_at_or_above(value, ok):
     spec = {"name": "startup_mode", "figure": "startup.mode_ok", "min": 1}
     assert corner_rows.judge(spec, {"mode_ok": value}, "startup")[0] == ok
+
+
+def run_pending(tmp_path, text, pending_text, corner="slow_1p08V_m40C"):
+    log = tmp_path / "sim.log"
+    log.write_text(text)
+    pending = tmp_path / "pending"
+    pending.write_text(pending_text)
+    return corner_rows.main(["corner_rows.py", "--pending", str(pending), "hanvoc",
+                             LIMITS, str(log), "startup", corner, *ROWS])
+
+
+LATCHED = MET.replace("mode_ok=1", "mode_ok=0").replace(", t_full_ns=0.4643", "")
+
+
+def test_pending_misses_are_listed_not_failed(tmp_path, capsys):
+    pending = ("hanvoc:spec:startup_time   slow corner\n"
+               "hanvoc:spec:startup_mode   slow corner\n")
+    assert run_pending(tmp_path, LATCHED, pending) == 0
+    out = capsys.readouterr().out
+    assert "MISSED startup_mode = 0 at slow_1p08V_m40C (pending)" in out
+    assert "MISSED startup_time = no value at slow_1p08V_m40C (pending)" in out
+
+
+def test_a_row_not_on_the_list_still_fails(tmp_path):
+    assert run_pending(tmp_path, LATCHED, "hanvoc:spec:startup_mode   slow corner\n") == 1
+
+
+def test_another_configs_row_does_not_excuse(tmp_path):
+    pending = ("other:spec:startup_time   x\nother:spec:startup_mode   x\n"
+               "startup_mode   no colon key\n")
+    assert run_pending(tmp_path, LATCHED, pending) == 1
+
+
+def test_missing_pending_file_fails(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text(MET)
+    assert corner_rows.main(["corner_rows.py", "--pending", str(tmp_path / "none"), "hanvoc",
+                             LIMITS, str(log), "startup", "slow_1p08V_m40C", *ROWS]) == 1
+
+
+def test_pending_rows_that_are_met_print_met(tmp_path, capsys):
+    pending = "hanvoc:spec:startup_time   x\nhanvoc:spec:startup_mode   x\n"
+    assert run_pending(tmp_path, MET, pending) == 0
+    assert "met startup_mode = 1 at slow_1p08V_m40C" in capsys.readouterr().out
