@@ -87,3 +87,14 @@ min, supply 1.4 to 2.7 min, tune 1.2 to 1.8 min, duty 1.0 to 1.1 min,
 startup 0.6 to 0.8 min, replica 0.1 to 1.6 min, and 54 s for the planted
 fault. Its supply figures were 62.25 % and 54.55 %, and the chip bench gave
 2.419 GHz and code 24 at typical, as by ``signoff sim`` above.
+
+The clean-clone ``.ci/run`` of commit b7ed315 (second cut, every whole-chip
+bench starting from a 20 us power-up, ring core wire loads from its
+extraction) ended SIGNOFF OPEN for hanvoc.toml and SIGNOFF PASS for
+ring_core.toml, and took 49 minutes, past the 30 minutes aimed at. The
+hanvoc rows took 2506 s and the planted fault 135 s; ring_core.toml took
+about 2 minutes. The per-bench times were not read from that run. By
+``signoff sim`` at typical before it, the chip and current benches ran for
+more than 12 and 16 minutes, and the extracted core made the tune bench about
+four times slower than its schematic, which is why the whole-chip rows still
+run on the schematic.

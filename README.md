@@ -41,39 +41,36 @@ script from the kit's device generators.
 
 ## 2 Results
 
-The table below gives each row of the specification with its worst figure
-over the corners and samples that its row names. Every figure comes from the
-schematic with estimated wire loads, in the `bash .ci/run` of 2026-12-23 on
-a clean clone of commit 0ee3507 (`signoff run signoff/hanvoc.toml`, report in
-`build/signoff/hanvoc/`), which ended SIGNOFF OPEN in 23 minutes. Later
-commits change only docs. The sign-off judges a
-row that has mismatch samples on the typical samples only; the startup
-figures at the other corners come from `make startup-corners`
-(`signoff sim` once at each corner), and other corner figures from the
-runs that the same bench made for its other rows.
+The clean-clone `bash .ci/run` of commit b7ed315 (2026-12-23) ended SIGNOFF
+PASS for `signoff/ring_core.toml` (the drawn core: DRC, LVS, extraction and
+its two fixed-bias rows on the extraction) and SIGNOFF OPEN for
+`signoff/hanvoc.toml`, with 15 of 30 rows passed and the planted fault
+caught. It took 49 minutes, past the 30 minutes aimed at. All whole-circuit
+figures come from the schematic, with wire loads taken from the core's
+extraction. The failures of that run were:
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| main_typical | 2.3 to 2.8 GHz | 2.419 GHz | chip, typ_1p20V_25C | met |
-| code | at most 1 count | 0.19 (code 24 at 2.419 GHz) | chip, typ_1p20V_25C | met |
-| current | at most 14 mA | 9.70 mA | current, typ_1p20V_25C | met |
-| main_corners | 3.99 to 4.01 | 4 | chip, every corner | met |
-| startup_time | at most 20 ns | 0.66 ns worst of 10 samples; 0.46 to 0.96 ns at the other corners | startup | met |
-| startup_mode | 1 | 1 in every sample and at every corner | startup | met |
-| tune_low | at most 2.3 GHz | 2.05 GHz worst sample | tune, typ_1p20V_25C | no oscillation at 0.2 V at fast_1p32V_m40C |
-| tune_high | at least 2.8 GHz | 2.39 GHz worst sample, 3.16 GHz nominal | tune, typ_1p20V_25C | 1.96 GHz at slow_1p08V_m40C |
-| swing | at least 300 mV | 415 mV nominal, 208 mV worst sample | tune, typ_1p20V_25C | missed |
-| supply_shift | at most 8 % | 62 % | supply, typ_1p20V_25C | missed |
-| duty | 45 % to 55 % | 41.5 % to 64.2 %, 4 of 20 samples no value | duty, typ_1p20V_25C samples | missed |
-| replica_stability | at least 45 deg | 69 deg | replica, typ_1p20V_25C | 6.8 deg at slow_1p08V_m40C |
-| replica_cm_stability | at least 45 deg | 71 deg | replica, typ_1p20V_25C | no value at one end of fast_1p32V_m40C |
-| powerup_settles (own) | at most 50 mV | 5.1 mV worst corner | powerup, every corner | met |
-| vb2_headroom (own) | at least 0.1 V | 0.21 V | replica, typ_1p20V_25C | 0.078 V at slow_1p08V_110C |
+- no value at slow_1p08V_m40C for swing, supply_shift, main_corners and
+  replica_stability;
+- powerup_settles at 132 mV (limit 50 mV) and m1_headroom at 0.192 V (limit
+  0.2 V), both at slow_1p08V_m40C;
+- the model, logic and flow rows, whose parts are not built.
 
-The Verilog-A model, the logic bench, the reset test, the OpenROAD flow, the
-phase-noise estimate and the layout are not built yet, so their rows have no
-figure. `signoff/pending` gives the reason for every row above that is not
-met.
+The table below gives typical figures from `signoff sim` runs of the same
+circuit before the clean-clone run (schematic with the extraction's wire
+loads, typ_1p20V_25C).
+
+| row | limit | figure | bench |
+|---|---|---|---|
+| tune_low | at most 2.3 GHz | 1.31 GHz | tune |
+| tune_high | at least 2.8 GHz | 3.07 GHz (target 4.0 GHz) | tune |
+| swing | at least 300 mV | 587 mV | tune |
+| frequency at 0.6 V | 2.3 to 2.8 GHz (main_typical) | 2.57 GHz | startup |
+| duty | 45 % to 55 % | 52.4 % nominal, 52.9 % in the CI report | duty |
+| restart_mode, restart_stop (own) | 1, at most 5 mV | 1, 0.40 mV | restart |
+| replica margins (swing, common mode, servo) | at least 45 deg | 104, 63, 62 deg at the floor; swing loop below unity gain at the top | replica |
+
+`signoff/pending` gives every row that is not met, with its figure and
+reason.
 
 ## 3 Set-up
 
@@ -87,7 +84,7 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 The machine must have ngspice with OSDI and XSPICE, Icarus Verilog, Yosys
-with `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff`
+with `read_slang`, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff`
 command. `signoff` is the project's sign-off tool. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is on `signoff/pending`.
