@@ -11,6 +11,7 @@ all: logic layout
 
 include rtl/logic.mk
 include layout/layout.mk
+include sweeps/sweeps.mk
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -5,10 +5,9 @@
 * ------------------------------------------------------------------------------
 
 .options num_threads=1 method=gear reltol=1e-4
-.param vdd=1.2
 
 * Power-up from 0 V with en low and the logic in reset; the ring is enabled
-* and the reference clock started once the bias loops have settled.
+* once the bias loops have settled.
 .param tramp=20n
 .param tenable=20u
 .csparam tenable={tenable}
@@ -26,10 +25,16 @@ rten  tesrc  test_en 50
 xdut  vtune ibias en test_en clk_out clk_div vdd 0 hanvoc
 cload clk_out 0 50f
 
-* tester inputs of the logic, 50 ohm and 20 ps edges
-vref  refsrc 0   pulse(0 {vdd} {tenable} 20p 20p 4.98n 10n)
+* tester inputs of the logic, 50 ohm and 20 ps edges. ref_clk rises at
+* tenable + k 10 ns. The logic discards its first window, so rst_n is released
+* while the ring is still held: the clear leaves the ref_clk domain on the
+* second edge after the release, the first window opens on the third
+* (tenable - 140 ns), and with the ring held each window takes 17 cycles, so
+* the counted window opens at tenable + 30 ns, once the ring has settled, and
+* the code is out about 200 ns later.
+vref  refsrc 0   pulse(0 {vdd} {tenable-300n} 20p 20p 4.98n 10n)
 rref  refsrc ref_clk 50
-vrst  rstsrc 0   pwl(0 0 {tenable+3n} 0 {tenable+3.02n} {vdd})
+vrst  rstsrc 0   pwl(0 0 {tenable-167n} 0 {tenable-166.98n} {vdd})
 rrst  rstsrc rst_n 50
 vwin  winsrc 0   0
 rwin  winsrc win 50
@@ -64,11 +69,11 @@ set wr_singlescale
 set wr_vecnames
 save vdd xdut.p4 xdut.n4 clk_div done c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11
 * 20 ps print step (5 ps before): 2.419 GHz and code 24 against 2.420 GHz and
-* code 24 at typ_1p20V_25C in the first cut; steps up to 5 ns while held
-let tstop = tenable + 430n
+* code 24 at typ_1p20V_25C in the first cut; steps up to 50 ns while held
+let tstop = tenable + 245n
 let tsave = tenable - 10n
-let tread = tenable + 428n
-tran 20p $&tstop $&tsave 5n uic
+let tread = tenable + 243n
+tran 20p $&tstop $&tsave 50n uic
 let vhalf = mean(v(vdd)) / 2
 
 * code read once it is valid

@@ -5,7 +5,6 @@
 * ------------------------------------------------------------------------------
 
 .options num_threads=1 method=gear reltol=1e-4
-.param vdd=1.2
 
 * Power-up from 0 V with en low and the logic in reset; the ring is enabled
 * and the reference clock started once the bias loops have settled.
@@ -48,7 +47,7 @@ save vdd#branch xlog.cclk
 let tstop = tenable + 30n
 let tsave = tenable - 10n
 let tfrom = tenable + 10n
-tran 2p $&tstop $&tsave 5n uic
+tran 2p $&tstop $&tsave 50n uic
 meas tran idd avg vdd#branch from=$&tfrom to=$&tstop
 meas tran prescaled when v(xlog.cclk) = 0.6 rise=3 from=$&tenable
 let idd_ma = -idd * 1e3

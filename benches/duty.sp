@@ -5,7 +5,6 @@
 * ------------------------------------------------------------------------------
 
 .options num_threads=1 method=gear reltol=1e-4
-.param vdd=1.2
 
 * Each run starts from power-up with no operating point, as in the tune bench.
 .param tramp=20n
@@ -39,13 +38,13 @@ let tstop = tenable + 20n
 let tsave = tenable - 10n
 
 alter vtun dc = 0.2
-tran 2p $&tstop $&tsave 5n uic
+tran 2p $&tstop $&tsave 50n uic
 let half = time * 0 + vmid
 let settle = time * 0 + tenable + 8n
 wrdata duty_low.dat clk_out settle half
 
 alter vtun dc = 1.0
-tran 2p $&tstop $&tsave 5n uic
+tran 2p $&tstop $&tsave 50n uic
 let half = time * 0 + vmid
 let settle = time * 0 + tenable + 8n
 wrdata duty_high.dat clk_out settle half

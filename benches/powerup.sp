@@ -5,7 +5,6 @@
 * ------------------------------------------------------------------------------
 
 .options num_threads=1 method=gear reltol=1e-4
-.param vdd=1.2
 
 * Supply and bias current ramp together, as on a tester. With uic every node
 * starts at 0 V, so va is below M3's threshold and every replica output sits

@@ -7,7 +7,6 @@
 * The bias blocks and the ring alone, held by en, at an operating point of
 * their own; the buffers and the divider are left out.
 .options num_threads=1
-.param vdd=1.2
 
 vdd   vdd    0   {vdd}
 iref  vdd    ibias 50u

@@ -5,7 +5,6 @@
 * ------------------------------------------------------------------------------
 
 .options num_threads=1 method=gear reltol=1e-4
-.param vdd=1.2
 
 * Power-up from 0 V with en low as in the startup bench; the ring then runs
 * for 30 ns, is held for 30 ns and is enabled again.
@@ -42,7 +41,7 @@ set wr_vecnames
 save xdut.p1 xdut.n1 xdut.p2 xdut.n2 xdut.p3 xdut.n3 xdut.p4 xdut.n4
 let tstop = tagain + 40n
 let tsave = tenable - 5n
-tran 2p $&tstop $&tsave 5n uic
+tran 2p $&tstop $&tsave 50n uic
 
 let p1 = v(xdut.p1)
 let n1 = v(xdut.n1)

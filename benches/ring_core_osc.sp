@@ -1,10 +1,9 @@
 * ==============================================================================
 * ring_core_osc.sp
-* Ring core alone at fixed bias: frequency and swing
+* Ring core alone at fixed bias: frequency, swing and phase
 * ==============================================================================
 
 .options num_threads=1 method=gear reltol=1e-4
-.param vdd=1.2
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -45,16 +44,38 @@ xdut   en tailg va vb2 vbx ysum p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 ring_core
 .control
 tran 2p 16n
 let diff = v(p4) - v(n4)
-meas tran t1 when diff=0 rise=10
-meas tran t2 when diff=0 rise=20
+
+* swing over the last window
 meas tran dmax max diff from=10n to=16n
 meas tran dmin min diff from=10n to=16n
+let swing_mv = (dmax - dmin) * 1000
+echo "swing_mv = $&swing_mv"
+
+* Time four periods in the last window (down to 0.83 GHz). A ring that holds
+* still there has no crossing: t_first then fails, keeps its preset 0, and the
+* frequency is given as 0 GHz.
+let t_first = 0
+meas tran t_first when diff=0 rise=1 from=10n
+if t_first > 0
+  meas tran t_last when diff=0 rise=5 from=10n
+  let f_ghz = 4 / (t_last - t_first) / 1e9
+else
+  let f_ghz = 0
+end
+echo "f_ghz = $&f_ghz"
+
+* Phase from stage 3 to stage 4, 45 degrees in the ring's own mode. The
+* return drawn uncrossed runs all four stages in phase, near 0 or 360.
+if t_first > 0
+  let d3 = v(p3) - v(n3)
+  meas tran t_three when d3=0 rise=1 from=10n
+  meas tran t_four when diff=0 rise=1 from=$&t_three
+  let stage_phase_deg = 360 * (t_four - t_three) * f_ghz * 1e9
+  echo "stage_phase_deg = $&stage_phase_deg"
+end
+
 meas tran tailg_v find v(tailg) at=16n
 meas tran vbx_v   find v(vbx)   at=16n
-let f_ghz = 10 / (t2 - t1) / 1e9
-let swing_mv = (dmax - dmin) * 1000
-echo "f_ghz = $&f_ghz"
-echo "swing_mv = $&swing_mv"
 .endc
 
 .end

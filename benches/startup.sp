@@ -5,7 +5,6 @@
 * ------------------------------------------------------------------------------
 
 .options num_threads=1 method=gear reltol=1e-4
-.param vdd=1.2
 
 * The bench starts from power-up with no operating point: supply and ibias
 * ramp from 0 V with en low, and the ring is enabled only once the vref filter
@@ -33,7 +32,7 @@ cdiv  clk_div 0 10f
 * Run
 * ------------------------------------------------------------------------------
 
-* Steps up to 5 ns while the ring is held, so the settling costs little;
+* Steps up to 50 ns while the ring is held, so the settling costs little;
 * truncation error sets the step once the ring runs (1 ns gave the same
 * figures at typical in twice the time). The 20 ns kept before enable give
 * the post script the held ring's swing (hold_mv).
@@ -44,7 +43,7 @@ save xdut.p1 xdut.n1 xdut.p2 xdut.n2 xdut.p3 xdut.n3 xdut.p4 xdut.n4
 +    xdut.ysum xdut.yref xdut.xrep.oc xdut.xrep.vcm
 let tstop = tenable + 30n
 let tsave = tenable - 20n
-tran 2p $&tstop $&tsave 5n uic
+tran 2p $&tstop $&tsave 50n uic
 
 * bias settled at enable
 meas tran ysum_at   find v(xdut.ysum)       at=$&tenable

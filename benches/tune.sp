@@ -5,7 +5,6 @@
 * ------------------------------------------------------------------------------
 
 .options num_threads=1 method=gear reltol=1e-4
-.param vdd=1.2
 
 * Each run starts from power-up with no operating point: supply and ibias
 * ramp from 0 V with en low, and the ring is enabled once the vref filter and
@@ -32,7 +31,7 @@ cdiv  clk_div 0 10f
 * Runs
 * ------------------------------------------------------------------------------
 
-* Steps up to 5 ns while the ring is held; truncation error sets the step
+* Steps up to 50 ns while the ring is held; truncation error sets the step
 * once it runs. Figures are taken from 12 ns after enable.
 .control
 set wr_singlescale
@@ -43,7 +42,7 @@ let tsave = tenable - 10n
 
 * low end
 alter vtun dc = 0.2
-tran 2p $&tstop $&tsave 5n uic
+tran 2p $&tstop $&tsave 50n uic
 
 * bias settled at enable
 meas tran ysum_at find v(xdut.ysum)     at=$&tenable
@@ -62,7 +61,7 @@ wrdata $dump p4 n4 settle
 
 * high end
 alter vtun dc = 1.0
-tran 2p $&tstop $&tsave 5n uic
+tran 2p $&tstop $&tsave 50n uic
 
 * bias settled at enable
 meas tran ysum_at find v(xdut.ysum)     at=$&tenable

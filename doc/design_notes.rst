@@ -246,6 +246,88 @@ The frequency at a tuning input of 0.6 V then fell to 1.86 GHz (startup
 bench); vref was lowered by 0.04 V (2.5 kohm above nbias) to bring it back
 toward 2.5 GHz.
 
+6.8 V2I off after a cold power-up
+---------------------------------
+
+The tune bench at slow_1p08V_m40C gave no oscillation at either tuning end,
+with yref near 0 V (clean-clone run of b7ed315). A by-hand transient of the
+bias and v2i alone at that corner (supply ramp from 0 V, vtune 0.6 V) gave
+an output of -4 pA after 10 us: the sink that sets pcas hung from nloc, so
+with nloc at 0 V pcas stayed one threshold under VDD, xm_lrefc stayed off
+and nloc got no current. At typical leakage pulled it out. The review had
+put the missing current down to the tail's headroom (C3). The pcas sink now
+hangs from nbias, which the bias pin sets, and the same transient gives
+47.4 uA at 0.6 V.
+
+6.9 Degenerated V2I pair
+------------------------
+
+The undegenerated pair steered the whole span within about 0.1 V of vref
+(5 % to 95 % of the span from 0.49 V to 0.69 V at typical, 0.56 V to 0.72 V
+at slow_1p08V_m40C, by-hand DC sweep of bias and v2i), so the tuning gain
+near the middle was several times the planned one and the frequency at 0.6 V
+moved with vref from corner to corner. Each leg now has 4 kohm of rppd
+degeneration and the tail sink its own 8 um length without a cascode. The
+same sweep puts 5 % to 95 % of the span between 0.31 V and 0.93 V at typical
+and within 0.24 V to 1.00 V at every corner and at ff, 1.08 V, 110 C. At
+vtune 0.2 V the tail sits 0.13 V up at slow_1p08V_m40C, where the vtune side
+is off.
+
+6.10 Ring stopped at the top of tuning at the slow corners
+----------------------------------------------------------
+
+With the v2i fixed, the ring still stopped above a tuning input of 0.7 V at
+slow_1p08V_m40C and above 0.8 V at slow_1p08V_110C: the swing fell as I2
+rose and then the ring held still. At slow_1p08V_m40C the stage common mode
+sat 0.2 V under VDD, because it is one pair gate-source voltage over a fixed
+tail drain, and the tails sat at their 1.2 mA cap. Each attempt below was a
+``signoff sim`` of a scratch tune bench (ring started from power-up, swing
+and frequency 25 ns to 40 ns after enable) and of the replica bench, on the
+schematic with the drawn core's wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - slow_1p08V_m40C at 1.0 V
+     - slow_1p08V_110C at 1.0 V
+     - Replica bench
+   * - tail cap 2 mA
+     - held still (common mode 0.91 V)
+     - not run
+     - not run
+   * - tail cap 2 mA, vts resistor 4 to 2.7 kohm
+     - 3.36 GHz, 465 mV
+     - not run
+     - vb2 0.087 V at slow_1p08V_m40C
+   * - tail cap 2 mA, vts resistor 3.2 kohm
+     - 3.39 GHz, 350 mV
+     - 2.81 GHz, 442 mV
+     - headroom rows met at typical and the cold corners
+   * - as above, v2i span 23 units
+     - 3.51 GHz, 253 mV
+     - 2.90 GHz, 375 mV
+     - not run
+   * - tail cap 2.2 mA, v2i span 20 units
+     - 3.49 GHz, 325 mV
+     - 2.87 GHz, 440 mV
+     - vb2 0.0998 V at slow_1p08V_110C
+   * - as above, vts resistor half rsil, for a vts rising with temperature
+     - 3.48 GHz, 369 mV
+     - held still (common mode 0.83 V)
+     - headroom rows met
+   * - tail cap 2.2 mA, vts 3.2 kohm, M2 5 um fingers, span 19 units
+     - 3.50 GHz, 329 mV
+     - 2.89 GHz, 435 mV
+     - vb2 0.14 V and 0.13 V, M1 0.206 V at slow_1p08V_m40C
+
+The last line is built: the ring tails are capped at 2.2 mA, the common-mode
+reference's resistor is 3.2 kohm, and M2 has 5 um fingers, which lowers its
+gate-source voltage and keeps vb2 above 0.1 V where the common mode is low.
+The window is narrow. M1's headroom at slow_1p08V_m40C wants the common mode
+lower, and vb2 at slow_1p08V_110C and the ring's start at the top of tuning
+there want it higher.
+
 7 Open failures
 ===============
 
@@ -264,6 +346,16 @@ tuning ends) is not built.
 The second c2c holds 50 % to 53.6 % duty from 0.3 GHz to 4.0 GHz at typical
 (its own smoke bench) but gives fewer than ten cycles at 5.3 GHz at typical
 and at the slow corners, the top of the ring span.
+
+7.3 Swing loop without gain at the slow corners
+-----------------------------------------------
+
+At slow_1p08V_m40C and slow_1p08V_110C the replica bench finds the swing
+loop's gain below 1 at every frequency at one or both tuning ends, so the
+loop does not hold the swing there and no phase margin exists to print. The
+ring then runs with the swing that the tail current gives (913 mV at the
+floor and 329 mV at the top at slow_1p08V_m40C, scratch tune bench). No
+attempt at a fix has been made yet.
 
 8 First-cut open failures
 =========================

@@ -254,9 +254,10 @@ describe the first cut where the second cut has replaced a part.
        within about 0.15 V of vref: about 17 GHz/V at mid-range, 1.6 times
        that over temperature, near zero 0.15 V either side.
      - breaks the V2I as the specification describes it
-     - Not built yet: degenerate the pair (about 2 kohm a leg) with vref
-       raised to keep the tail's headroom.
-     - ``v2i_smoke`` by hand; no bench prints the tuning gain yet.
+     - 4 kohm a leg, and no cascode on the tail sink, so that the tail keeps
+       its headroom with vref unchanged (design note 6.9).
+     - ``tune`` at both ends at every corner; a by-hand DC sweep of bias and
+       v2i at five corners. No bench prints the tuning gain yet.
    * - C2
      - The opened loads compare a step of I_tail/32 against M1 and sink
        mismatch of a quarter-scale instance, and the closed load's I2 is an
@@ -269,8 +270,11 @@ describe the first cut where the second cut has replaced a part.
      - At slow_1p08V_m40C the V2I tail sits near 0.05 V at vtune 0.2 V, and
        below 0 V with fast resistors.
      - breaks tune_low at the slow corners
-     - Not built yet: vref that tracks an NMOS gate-source voltage.
-     - ``tune`` at every corner; the V2I tail voltage is not printed yet.
+     - The zero current at that corner came from a dead state of the
+       V2I's cascode bias after power-up, now fed from nbias (design note
+       6.8). vref already tracks the nbias gate-source voltage.
+     - ``tune`` and ``startup`` at slow_1p08V_m40C, from power-up; the V2I
+       tail voltage is not printed by a bench.
    * - C4
      - The swing loop's unity-gain frequency rises 2.5 to 3.6 times from the
        ceiling to the floor, where its margin was estimated at 23 to 27 deg.

@@ -12,7 +12,7 @@
 # schematic device. Total width = w * nf * rows must equal the w of spice/*.sp.
 set sizes {
     m1       {kind sg13_lv_pmos w 10   l 0.2  nf 4  rows 1}
-    m2       {kind sg13_lv_pmos w 4    l 0.13 nf 4  rows 1}
+    m2       {kind sg13_lv_pmos w 5    l 0.13 nf 4  rows 1}
     m3       {kind sg13_lv_nmos w 3    l 0.13 nf 4  rows 1}
     mx       {kind sg13_lv_pmos w 1.5  l 0.5  nf 4  rows 1}
     rs       {kind rppd         w 1    l 0.6}

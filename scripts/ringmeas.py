@@ -255,7 +255,7 @@ def bench_startup(folder):
 
 
 def bench_supply(folder, tunings=("0.2", "0.6", "1.0")):
-    """Largest change from 1.08 V to 1.32 V, as a share of the value at the corner's supply.
+    """Largest change from 1.08 V to 1.32 V, as a share of the mean of the two.
 
     shift_pct is the ring frequency's, i2_shift_pct that of I2, read at the
     dump's first point, while the ring is still held.
@@ -263,7 +263,7 @@ def bench_supply(folder, tunings=("0.2", "0.6", "1.0")):
     shifts, i2_shifts = [], []
     for tuning in tunings:
         freqs, currents = {}, {}
-        for supply in ("1.08", "nom", "1.32"):
+        for supply in ("1.08", "1.32"):
             waves = read_wrdata(os.path.join(folder, f"supply_{tuning}_{supply}.dat"))
             time = column(waves, "time")
             start = float(column(waves, "settle")[0])
@@ -271,9 +271,14 @@ def bench_supply(folder, tunings=("0.2", "0.6", "1.0")):
             currents[supply] = float(column(waves, "i2")[0])
             if currents[supply] <= 0:
                 raise MeasureError(f"no I2 at vtune {tuning}, supply {supply}")
-        shifts.append(abs(freqs["1.32"] - freqs["1.08"]) / freqs["nom"] * 100)
-        i2_shifts.append(abs(currents["1.32"] - currents["1.08"]) / currents["nom"] * 100)
+        shifts.append(relative_change(freqs["1.08"], freqs["1.32"]))
+        i2_shifts.append(relative_change(currents["1.08"], currents["1.32"]))
     return {"shift_pct": worst(shifts, "max"), "i2_shift_pct": worst(i2_shifts, "max")}
+
+
+def relative_change(low, high):
+    """Change from low to high in percent of their mean, sign dropped."""
+    return abs(high - low) / ((high + low) / 2) * 100
 
 
 def bench_restart(folder):

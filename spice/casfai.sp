@@ -18,9 +18,10 @@ XM1 out gate vdd vdd sg13_lv_pmos w={10u*nf} l=0.2u ng={nf}
 
 * sense device in its own n-well tied to its source: with the body at vdd
 * its threshold rose so far that vb2 could not hold a ground-referenced
-* output common mode
-XM2 s2 vb2 y s2 sg13_lv_pmos w={4u*nf} l=0.13u ng={nf}
-+ as={4u*ja} ad={4u*ja} ps={2*(4u*jp+ja)} pd={2*(4u*jp+ja)}
+* output common mode. 5 um fingers keep vb2 above 0.1 V at the top of the
+* tuning range at slow_1p08V_110C.
+XM2 s2 vb2 y s2 sg13_lv_pmos w={5u*nf} l=0.13u ng={nf}
++ as={5u*ja} ad={5u*ja} ps={2*(5u*jp+ja)} pd={2*(5u*jp+ja)}
 
 * M2 degeneration, keeps vb2 above ground at ss and -40 C
 XRS out s2 vss rppd w=1u l={0.6u/s} b=0

@@ -57,9 +57,11 @@ XCT tl_amp vdd cap_cmim w=45u l=45u
 
 * second stage: PMOS into the tail diode, an eighth of a ring tail; wide, so
 * that its gm per unit current, and the loop gain, stay high. XTL caps the
-* ring tails at 1.2 mA: without it the loop could rail the tails, which starved
-* every load's M3 of headroom and held the servo at vdd.
-XTL tlim  pbias vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=5.52p ad=4.32p ps=34.6u pd=25.9u
+* ring tails at 2.2 mA: without a cap the loop could rail the tails, which
+* starved every load's M3 of headroom and held the servo at vdd. The slow
+* corners reach the cap at the top of the tuning range; at 1.2 mA the ring
+* stopped there.
+XTL tlim  pbias vdd vdd sg13_lv_pmos w=44u l=1u ng=4 as=10.0p ad=7.9p ps=56.8u pd=45.8u
 XT2 tailg tl_in tlim vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=13.1p ad=12.2p ps=77.3u pd=71.2u
 XTD tailg tailg vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u pd=12.3u
 
@@ -68,14 +70,16 @@ XTD tailg tailg vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u
 * ------------------------------------------------------------------------------
 
 * A 2 um copy of the 32 um pair device at I_tail/32, the pair's density, with
-* its source at vts, 50 uA from pbias through 3 kohm. vcm then tracks the
-* NMOS corner and the tuning current, and not the supply.
+* its source at vts, 50 uA from pbias through 3.2 kohm. vcm then tracks the
+* NMOS corner and the tuning current, and not the supply. At 4 kohm the common
+* mode sat 0.2 V under VDD at slow_1p08V_m40C, M1 ran out of headroom and
+* the ring stopped at the top of the tuning range.
 XQS qd   tailg vss  vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.53p ad=0.38p ps=3.73u pd=2.63u
 XQD qd   qd    vdd  vdd sg13_lv_pmos w=2u l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XQM vcm  qd    vdd  vdd sg13_lv_pmos w=2u l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XQP vcm  vcm   vts  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XQF vts  pbias vdd  vdd sg13_lv_pmos w=8u l=1u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRT vts  vss   vss  rppd w=1u l=15u b=0
+XRT vts  vss   vss  rppd w=1u l=12u b=0
 
 * ------------------------------------------------------------------------------
 * Common-mode loop: vb2 holds oc at vcm, slow

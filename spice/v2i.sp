@@ -5,7 +5,7 @@
 
 * One NMOS unit is a 4u/8u finger at 2.5 uA. The floor is the finger count of
 * xm_ftail (5, 12.5 uA) and the span is that of xm_tail (19, 47.5 uA), so the
-* ceiling is their sum, 60 uA; xm_fref follows xm_ftail. nbias is not used.
+* ceiling is their sum, 60 uA; xm_fref follows xm_ftail. nbias only sets pcas.
 * iout feeds the servo's reference load and ix, an equal copy, the I_X bias.
 
 .subckt v2i vtune vref nbias pbias iout ix vdd vss
@@ -28,9 +28,11 @@ cw_ldios  ldios  vss 20f
 * ------------------------------------------------------------------------------
 
 * pcas sits 0.9 V below VDD, near 0.18 V at 1.08 V, so its sink runs at the
-* edge of saturation there.
+* edge of saturation there. The sink hangs from nbias, not nloc: fed from
+* nloc, pcas and nloc held each other off after a cold power-up at
+* slow_1p08V_m40C.
 xm_pcasd  pcas   pcas   vdd    vdd  sg13_lv_pmos w=1u    l=3u          as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; Vsg 0.9 V at 5 uA
-xm_pcass  pcas   nloc   vss    vss  sg13_lv_nmos w=8u    l=8u   ng=2   as=2.72p  ad=1.52p  ps=17.36u pd=8.76u  ; two units
+xm_pcass  pcas   nbias  vss    vss  sg13_lv_nmos w=1u    l=2.5u        as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; a tenth of the nbias unit, 5 uA
 
 * Every NMOS unit runs at the same Vds of about 0.18 V, set by ncas.
 xm_ncasf  ncas   pbias  vdd    vdd  sg13_lv_pmos w=1u    l=1u          as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; about 6 uA
@@ -50,18 +52,21 @@ cw_vbss   vbss   vss 5f
 * Tail and input pair
 * ------------------------------------------------------------------------------
 
-* With vtune at 0.2 V the tail sits at vref less the pair Vgs, 0.30 V to
-* 0.36 V, which leaves room for the tail cascode only in weak inversion.
-xm_tailc  tail   ncas   tails  vss  sg13_lv_nmos w=152u  l=1u   ng=19  as=29.6p  ad=29.6p  ps=164.6u pd=164.6u
-xm_tail   tails  nloc   vss    vss  sg13_lv_nmos w=76u   l=8u   ng=19  as=14.8p  ad=14.8p  ps=85.8u  pd=85.8u  ; 19 units, the span
+* Each leg has 4 kohm of degeneration, so the pair steers the span over about
+* 0.3 V either side of vref and the tuning gain is the span over 2R rather
+* than the pair's weak-inversion slope. The sink has no cascode: tail follows
+* vref and vtune, not VDD, and at vtune 0.2 V it sits only 0.13 V up at
+* slow_1p08V_m40C, where the vtune side is off anyway.
+xm_tail   tail   nloc   vss    vss  sg13_lv_nmos w=76u   l=8u   ng=19  as=14.8p  ad=14.8p  ps=85.8u  pd=85.8u  ; 19 units, the span
 
-* Weak inversion keeps the pair Vgs low for the tail headroom and steers the
-* whole tail within 0.15 V either side of vref.
-xm_tune   dtune  vtune  tail   vss  sg13_lv_nmos w=240u  l=1u   ng=24  as=48.6p  ad=45.6p  ps=269.7u pd=249.1u
-xm_ref    dref   vref   tail   vss  sg13_lv_nmos w=240u  l=1u   ng=24  as=48.6p  ad=45.6p  ps=269.7u pd=249.1u ; matches xm_tune
+xm_tune   dtune  vtune  stune  vss  sg13_lv_nmos w=240u  l=1u   ng=24  as=48.6p  ad=45.6p  ps=269.7u pd=249.1u
+xm_ref    dref   vref   sref   vss  sg13_lv_nmos w=240u  l=1u   ng=24  as=48.6p  ad=45.6p  ps=269.7u pd=249.1u ; matches xm_tune
+xr_dtune  stune  tail   vss         rppd         w=1u    l=15u  b=0                                       ; 4 kohm
+xr_dref   sref   tail   vss         rppd         w=1u    l=15u  b=0                                       ; matches xr_dtune
 
 cw_tail   tail   vss 30f
-cw_tails  tails  vss 30f
+cw_stune  stune  vss 20f
+cw_sref   sref   vss 20f
 
 * ------------------------------------------------------------------------------
 * Tune side load

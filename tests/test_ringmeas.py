@@ -210,20 +210,21 @@ def test_cli_exit_code_on_missing_dump(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("order", [(2.50e9, 2.60e9, 2.40e9), (2.40e9, 2.60e9, 2.50e9)])
 def test_supply_bench_takes_the_largest_shift(tmp_path, order):
+    # 2.0 GHz to 2.6 GHz is 0.6 over a mean of 2.3, the largest of the three
     shifts = dict(zip(("0.2", "0.6", "1.0"), order))
     for tuning, high in shifts.items():
-        for supply, freq in (("1.08", 2.0e9), ("nom", 2.5e9), ("1.32", high)):
+        for supply, freq in (("1.08", 2.0e9), ("1.32", high)):
             time, value = sine(freq, amplitude=0.1)
             write_dump(tmp_path / f"supply_{tuning}_{supply}.dat", {
                 "time": time, "p4": value, "n4": -value, "settle": np.full_like(time, 1e-9),
                 "i2": np.full_like(time, 100e-6)})
     figures = ringmeas.bench_supply(str(tmp_path))
-    assert figures["shift_pct"] == pytest.approx(24.0, rel=2e-3)
+    assert figures["shift_pct"] == pytest.approx(0.6 / 2.3 * 100, rel=2e-3)
 
 
 def write_supply_case(folder, i2):
     for tuning in ("0.2", "0.6", "1.0"):
-        for supply in ("1.08", "nom", "1.32"):
+        for supply in ("1.08", "1.32"):
             time, value = sine(2.5e9, amplitude=0.1)
             write_dump(folder / f"supply_{tuning}_{supply}.dat", {
                 "time": time, "p4": value, "n4": -value, "settle": np.full_like(time, 1e-9),
@@ -232,21 +233,21 @@ def write_supply_case(folder, i2):
 
 @pytest.mark.parametrize("worst_at", ["0.2", "1.0"])
 def test_supply_bench_i2_shift_takes_the_largest(tmp_path, worst_at):
-    # 110 uA against 100 uA at 1.32 V where worst_at, 101 uA elsewhere, over 100 uA nominal
+    # 110 uA at 1.32 V against 100 uA at 1.08 V where worst_at, 101 uA elsewhere
     def i2(tuning, supply):
         if supply == "1.32":
             return 110e-6 if tuning == worst_at else 101e-6
         return 100e-6
     write_supply_case(tmp_path, i2)
     figures = ringmeas.bench_supply(str(tmp_path))
-    assert figures["i2_shift_pct"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["i2_shift_pct"] == pytest.approx(10 / 105 * 100, rel=1e-6)
     assert figures["shift_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_supply_bench_i2_shift_keeps_its_sign_free_scale(tmp_path):
-    # a falling I2 counts as much as a rising one, against nominal not 1.08 V
+    # a falling I2 counts as much as a rising one, against the mean not 1.08 V
     def i2(tuning, supply):
-        return {"1.08": 120e-6, "nom": 100e-6, "1.32": 80e-6}[supply]
+        return {"1.08": 120e-6, "1.32": 80e-6}[supply]
     write_supply_case(tmp_path, i2)
     assert ringmeas.bench_supply(str(tmp_path))["i2_shift_pct"] == pytest.approx(40.0, rel=1e-6)
 

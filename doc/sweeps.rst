@@ -1,0 +1,141 @@
+=========================
+Hanvoc sweeps outside CI
+=========================
+
+Two make targets in ``sweeps/sweeps.mk`` run sweeps that are too long for CI:
+``make mismatch`` and ``make crossings``. Their results are recorded here,
+misses included. Each target writes a stamp (date, commit and the files under
+``spice``, ``benches``, ``scripts``, ``signoff`` and ``sweeps`` that differ
+from it) and its table to ``build/sweeps/mismatch.txt`` or
+``build/sweeps/crossings.txt``, and fails when a figure is missing or out of
+its limit. ``SWEEPS_JOBS`` (default 2) sets how many ngspice runs go at once.
+
+The full sweeps have not been run yet. The tables below come from trials of
+the targets on a small case, run while the circuit was being changed
+(uncommitted edits to ``spice/v2i.sp`` and every bench), and are not a
+record of the circuit.
+
+1 Mismatch
+==========
+
+``make mismatch`` runs the tune bench at typ_1p20V_25C with 30 mismatch
+samples::
+
+    signoff sim signoff/hanvoc.toml tune --corner typ_1p20V_25C --samples 30 -j 2 --out build/sweeps/mismatch
+    python3 scripts/mismatch.py build/sweeps/mismatch typ_1p20V_25C 30
+
+With no ``--seed``, signoff draws the fixed seeds 1 to 30, one a run folder
+(``spec/tune/typ_1p20V_25C_sample_N``), and runs ``-j`` of them at once. It
+also runs the bench once without mismatch, because the swing row has no
+samples; that run is not in the statistics. ``scripts/mismatch.py`` reads
+f_low_ghz, f_high_ghz and swing_mv from each sample's ``post.log`` and prints
+sigma/mean of each, sigma being the sample standard deviation (n - 1), against
+the design targets of 2.5 % for frequency and 10 % for swing. A sample with a
+missing or unreadable figure stops it with exit 2 and no statistics; a missed
+target gives exit 1.
+
+One tune run (both tuning ends, each after a 20 us power-up) took 2.1 to
+2.6 min with two runs at once, so the 31 runs take about 35 min at
+``SWEEPS_JOBS=2`` and about 25 min at 3.
+
+Trial of the target, 3 seeds (not the record)
+---------------------------------------------
+
+Run 2026-12-24 00:56 UTC on commit d575321 with the uncommitted edits above,
+in 4 min 45 s::
+
+    make -f Makefile -f sweeps/sweeps.mk mismatch MISMATCH_SAMPLES=3 SWEEPS_DIR=/tmp/work/sweeps/trial
+
+========== ======= ====== ======= ========== ====== ======
+figure     samples mean   sigma   sigma/mean target status
+========== ======= ====== ======= ========== ====== ======
+f_low_ghz  3       1.344  0.06627 4.93 %     2.5 %  MISSED
+f_high_ghz 3       3.13   0.06626 2.12 %     2.5 %  met
+swing_mv   3       573.8  48.29   8.42 %     10 %   met
+========== ======= ====== ======= ========== ====== ======
+
+========================== ========= ========== ========
+run                        f_low_ghz f_high_ghz swing_mv
+========================== ========= ========== ========
+seed 1                     1.404     3.204      575.7
+seed 2                     1.355     3.109      621.1
+seed 3                     1.273     3.076      524.6
+no mismatch                1.326     3.125      576.3
+========================== ========= ========== ========
+
+Three samples say little about sigma; both ends moved by the same 0.066 GHz.
+
+2 Crossings
+===========
+
+``make crossings`` runs each bench of ``CROSSING_BENCHES`` once at each
+corner of ``CROSSING_CORNERS``, one ``signoff sim`` a pair, ``SWEEPS_JOBS``
+at once::
+
+    signoff validate sweeps/crossings.toml
+    signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/sweeps/crossings/BENCH/CORNER
+    python3 scripts/crossings.py sweeps/crossings.toml build/sweeps/crossings --benches ... --corners ...
+
+``sweeps/crossings.toml`` lies outside ``signoff/``, which CI runs whole. It
+has the circuit, spice options and benches of ``signoff/hanvoc.toml`` and
+copies of the rows of ``signoff/hanvoc.limits.toml`` and of the own rows of
+``signoff/hanvoc.toml`` without their samples, so that each row is judged
+once at each corner; ``tests/test_sweeps.py`` fails if a copied limit
+differs from the locked one. current, code and main_typical are left out,
+since they hold at typical only. ``scripts/crossings.py`` reads each run's
+``spec/values.csv`` and prints one table of figure against limit, a column a
+corner, with the worst value where a figure is printed more than once. A
+miss is marked MISSED, and a row with no value is marked so, with the reason
+signoff gave.
+
+===================== ======= ====== ====== ========= ===============================
+corner                process vdd    temp   res, cap  why
+===================== ======= ====== ====== ========= ===============================
+slow_1p08V_m40C       ss      1.08 V -40 C  wcs       slow and cold; the locked corner
+fast_1p08V_110C       ff      1.08 V 110 C  bcs       fast and hot at the low supply
+slow_rcbcs_1p08V_110C ss      1.08 V 110 C  bcs       passives against transistors
+fast_rcwcs_1p32V_m40C ff      1.32 V -40 C  wcs       passives against transistors
+===================== ======= ====== ====== ========= ===============================
+
+The two passive crossings are slow_1p08V_110C and fast_1p32V_m40C with only
+their resistors and capacitors flipped, so that beside those CI corners they
+show what the passives alone move (rppd 234 against 286 ohm/sq, rhigh 1020
+against 1700 ohm/sq). The currents are mirrored from ibias, so the
+rppd-loaded swings of the divider and the c2c and the bias offset across
+xr_vtop follow R: the first crossing puts the smallest of them with the
+weakest transistors at the low supply and high temperature, the second the
+largest with the strongest. slow_1p08V_m40C is a locked corner, at which
+CI already runs tune, replica, powerup, supply, restart and chip, and
+``make startup-corners`` startup; duty is run there only by this target.
+
+The default benches are replica, powerup, startup, tune, duty and chip:
+chip is the only bench that judges the divider (main_corners), and duty the
+only one that judges the c2c. By the run times in ``doc/bench_times.rst``
+one corner takes about 5 min without chip and 10 to 14 min more with it, so
+the 24 runs take roughly 45 min at ``SWEEPS_JOBS=2``. supply and restart
+have rows in the configuration and can be added to ``CROSSING_BENCHES``.
+
+Trial of the target, replica at slow_rcbcs_1p08V_110C (not the record)
+----------------------------------------------------------------------
+
+Run 2026-12-24 01:02 UTC on commit d575321 with the uncommitted edits above,
+in 17 s::
+
+    make -f Makefile -f sweeps/sweeps.mk crossings CROSSING_BENCHES=replica CROSSING_CORNERS=slow_rcbcs_1p08V_110C SWEEPS_DIR=/tmp/work/sweeps/trial
+
+==================== ========= =====================
+row                  limit     slow_rcbcs_1p08V_110C
+==================== ========= =====================
+replica_stability    >= 45 deg 117
+replica_cm_stability >= 45 deg 73.21
+vb2_headroom         >= 0.1 V  0.09305 MISSED
+m1_headroom          >= 0.2 V  0.3009
+tail_headroom        >= 0.18 V 0.2244
+opened_m2_on         >= 1 uA   7.233
+servo_stability      >= 45 deg 55.98
+bias_loop_crossings  <= 0      1 MISSED
+==================== ========= =====================
+
+Both misses are at a tuning input of 1.0 V: vb2 fell to 0.093 V, and the
+swing loop's gain stayed below 1 at every frequency, as at typical
+(``signoff/pending``), so replica_stability is its margin at 0.2 V alone.
