@@ -27,7 +27,7 @@ signoff: all
 BENCH  ?= tune
 CORNER ?= typ_1p20V_25C
 sim: all
-	signoff sim signoff/hanvoc.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/hanvoc.toml $(BENCH) --corner $(CORNER) --samples 0 -j 1
 
 # signoff run judges the sampled startup rows on the typical samples alone;
 # this runs the startup bench once at each other corner and judges the same
