@@ -5,7 +5,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all test signoff sim startup-corners clean
+.PHONY: all test signoff sim other-corners clean
 
 all: logic layout
 
@@ -29,20 +29,23 @@ CORNER ?= typ_1p20V_25C
 sim: all
 	signoff sim signoff/hanvoc.toml $(BENCH) --corner $(CORNER) --samples 0 -j 1
 
-# signoff run judges the sampled startup rows on the typical samples alone;
-# this runs the startup bench once at each other corner and judges the same
-# rows there against the locked limits (a stand-in, see signoff/pending); a
-# miss of a row on the pending list is printed and does not fail, as in signoff
+# signoff run judges the sampled rows (startup, duty) on the typical samples
+# alone and does not run their benches at the other corners; this runs the
+# startup and duty benches once at each other corner and judges the same rows
+# there against the locked limits (a stand-in, see signoff/pending). A miss
+# of a row on the pending list is printed and does not fail, as in signoff.
 OTHER_CORNERS = slow_1p08V_m40C slow_1p08V_110C fast_1p32V_m40C
-startup-corners: all
-	mkdir -p build/startup_corners
-	set -e; for c in $(OTHER_CORNERS); do \
-	  signoff sim signoff/hanvoc.toml startup --corner $$c --samples 0 \
-	    --out build/startup_corners/$$c > build/startup_corners/$$c.log 2>&1 \
-	    || { cat build/startup_corners/$$c.log; exit 1; }; \
+OTHER_BENCHES = startup:startup_time,startup_mode duty:duty
+other-corners: all
+	mkdir -p build/other_corners
+	set -e; for c in $(OTHER_CORNERS); do for b in $(OTHER_BENCHES); do \
+	  bench=$${b%%:*}; rows=$$(echo $${b#*:} | tr , ' '); \
+	  signoff sim signoff/hanvoc.toml $$bench --corner $$c --samples 0 -j 1 \
+	    --out build/other_corners/$$bench/$$c > build/other_corners/$$bench.$$c.log 2>&1 \
+	    || { cat build/other_corners/$$bench.$$c.log; exit 1; }; \
 	  $(PYTHON) scripts/corner_rows.py --pending signoff/pending hanvoc signoff/hanvoc.limits.toml \
-	    build/startup_corners/$$c.log startup $$c startup_time startup_mode; \
-	done
+	    build/other_corners/$$bench.$$c.log $$bench $$c $$rows; \
+	done; done
 
 clean:
 	rm -rf build

@@ -328,6 +328,15 @@ The window is narrow. M1's headroom at slow_1p08V_m40C wants the common mode
 lower, and vb2 at slow_1p08V_110C and the ring's start at the top of tuning
 there want it higher.
 
+6.11 Two instance names used twice in the replica
+------------------------------------------------
+
+The replica's start-up branch reused XSL and XSH, the names of the opened
+loads' sinks. A plain ngspice run of such a subcircuit stops with an error
+on the second instance; signoff renumbers every device of a cell, so its
+runs were not affected. The start-up devices are now XUL to XUH, and a short
+script run over every subcircuit under spice/ found no other name used twice.
+
 7 Open failures
 ===============
 
@@ -354,8 +363,50 @@ At slow_1p08V_m40C and slow_1p08V_110C the replica bench finds the swing
 loop's gain below 1 at every frequency at one or both tuning ends, so the
 loop does not hold the swing there and no phase margin exists to print. The
 ring then runs with the swing that the tail current gives (913 mV at the
-floor and 329 mV at the top at slow_1p08V_m40C, scratch tune bench). No
-attempt at a fix has been made yet.
+floor and 329 mV at the top at slow_1p08V_m40C, scratch tune bench).
+
+The replica bench's operating point at slow_1p08V_m40C shows the cause. The
+first stage's input pair on ol and oh has its sources at 0.40 V and its
+drains at 0.46 V to 0.50 V, in triode, because the opened outputs sit at the
+0.85 V common mode and the PMOS mirror takes 0.58 V from the 1.08 V supply.
+The output must also sit near 0.42 V to turn on the second stage's PMOS
+from its 2.2 mA cap device. One attempt has been made (replica bench, all
+four corners): both input pairs at w=4u l=4u, for a larger gate-source
+voltage at the same area, with the swing reference raised by 15 % to keep
+its pair saturated. The ol and oh pair's sources fell to 0.31 V, but the
+output side stayed in triode, and the loop gain stayed below 1 at both
+tuning ends at slow_1p08V_m40C and at the top at slow_1p08V_110C. The
+change was not kept.
+
+The second attempt kept those input pairs and replaced the PMOS second
+stage by an NMOS device (16u/0.5u) into a PMOS mirror feeding the tail
+diode, with the inputs swapped for the sign and the start-up pull-down moved
+to ground. The loop gain then stayed below 1 at both tuning ends at every
+corner, typical included: at the floor at typ_1p20V_25C the first stage's
+output sat at 0.47 V with the opened outputs 113 mV apart against a 73 mV
+reference, its output-side devices near triode, while the NMOS still passed
+0.94 mA of ring tail. The NMOS needs a larger gate-source voltage at its
+current to sit inside the first stage's range. The change was not kept.
+
+7.4 Extracted core stops at the top of tuning at the slow corners
+-----------------------------------------------------------------
+
+The tune bench on the extracted core (ring_core.toml, ``signoff sim``
+before the clean-clone run) gives 1.56 GHz and 3.70 GHz at typ_1p20V_25C
+against 1.32 GHz and 3.28 GHz on the schematic with its wire estimates, so
+the estimates are pessimistic for frequency. At slow_1p08V_m40C and
+slow_1p08V_110C the extracted ring oscillates at the floor (0.80 V and
+0.74 V peak to peak) but at a tuning input of 1.0 V the start-up swing
+decays to nothing within 7 ns. With the v2i span at 16 or 14 units instead
+of 19 it still decays, at both corners, so the lower frequency alone does
+not bring the loop gain back. The tail current there is what the swing loop
+gives without gain (note 7.3), about 1 mA a stage, and the stages need more
+at the top of the range. A third attempt doubled the swing loop's PMOS
+second stage (XT2, 128 um), which raised the tails at slow_1p08V_m40C from
+0.77 mA and 0.97 mA to 1.02 mA and 1.19 mA (replica bench) but left the
+extracted ring still at the top at both slow corners, and brought M1's
+headroom there down to 0.192 V. It was not kept. The tune rows on the
+extracted core stay pending with these three attempts.
 
 8 First-cut open failures
 =========================

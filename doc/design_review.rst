@@ -130,14 +130,15 @@ describe the first cut where the second cut has replaced a part.
      - breaks tune_low, tune_high, swing
      - Second cut: I2 is set by the v2i and the servo, and the ring's eight
        loads average inside the servo loop.
-     - The rows' own ten samples in CI; ``make mismatch`` (30 seeds) is not
-       built yet (pending).
+     - The rows' own ten samples in CI; ``make mismatch`` (30 seeds at both
+       tuning ends, doc/sweeps.rst).
    * - L3
      - The top of the tuning range fell to 2.21 GHz at slow_1p08V_m40C with
        the tail in triode.
      - breaks tune_high
      - Ground-referenced common mode: a 2 um pair device at the pair's
-       density above a tail drain of about 0.2 V from pbias.
+       density above a tail drain of about 0.16 V from pbias, and the ring
+       tails capped at 2.2 mA (design note 6.10).
      - ``tune`` at every corner, ``replica.tail_min_v`` and
        ``replica.m1_vsd_min_v`` (own rows ``tail_headroom``,
        ``m1_headroom``).
@@ -179,8 +180,11 @@ describe the first cut where the second cut has replaced a part.
      - The chip bench took 6 to 13 minutes a corner and passed 20 minutes at
        slow_1p08V_m40C.
      - weakens the CI budget
-     - Not yet shortened; its time-out is 30 minutes.
-     - ``doc/bench_times.rst`` and the CI wall time.
+     - rst_n is released while the ring is held, so that the discarded
+       first window ends before enable and the code is out about 220 ns
+       after it, against 420 ns.
+     - ``chip`` at every corner; ``doc/bench_times.rst`` and the CI wall
+       time.
    * - L9
      - The replica loops gave no stability figure at two corners.
      - breaks replica_stability
@@ -192,8 +196,8 @@ describe the first cut where the second cut has replaced a part.
    * - R12
      - vb2 has no room at slow-cold once M2 is dense enough.
      - blocks the design
-     - M2 in its own n-well (no body effect), 16 um wide, half the series
-       resistor (design note 6.1).
+     - M2 in its own n-well (no body effect), 20 um wide, half the series
+       resistor (design notes 6.1 and 6.10).
      - ``replica.vb2_min_v`` (row ``vb2_headroom``) at every corner.
    * - R13
      - The replica loops have a dead state with va below M3's threshold.

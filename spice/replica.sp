@@ -106,15 +106,15 @@ XCM vb2_amp d4 cap_cmim w=45u l=45u
 
 * With va below M3's threshold every load is off and every replica output
 * sits at vss, and the swing loop then raises the tail current, which holds
-* them there. While oc is below one NMOS threshold XSD is off, XSL lifts sg,
-* XSU pulls va up to about vdd - 0.6 V and XSH turns the tail current off;
-* above it the branch lets go and XSH is fully off.
-XSL sg  pbias vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSD sg  oc    vss vss sg13_lv_nmos w=2u   l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSU vdd sg    va  vss sg13_lv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSI sn  sg    vss vss sg13_lv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSN sn  pbias vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSH tl_amp sn vdd vdd sg13_lv_pmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* them there. While oc is below one NMOS threshold XUD is off, XUL lifts sg,
+* XUU pulls va up to about vdd - 0.6 V and XUH turns the tail current off;
+* above it the branch lets go and XUH is fully off.
+XUL sg  pbias vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XUD sg  oc    vss vss sg13_lv_nmos w=2u   l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XUU vdd sg    va  vss sg13_lv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUI sn  sg    vss vss sg13_lv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUN sn  pbias vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XUH tl_amp sn vdd vdd sg13_lv_pmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire estimates
 cw_oc  oc  vss 3f
