@@ -32,8 +32,10 @@ sim: all
 # signoff run judges the sampled rows (startup, duty) on the typical samples
 # alone and does not run their benches at the other corners; this runs the
 # startup and duty benches once at each other corner and judges the same rows
-# there against the locked limits (a stand-in, see signoff/pending). A miss
-# of a row on the pending list is printed and does not fail, as in signoff.
+# there against the locked limits (a stand-in, see signoff/pending). signoff
+# sim ends non-zero when a row misses, so corner_rows.py judges its output:
+# a miss of a row on the pending list is printed and does not fail, as in
+# signoff, and output with no summary line fails.
 OTHER_CORNERS = slow_1p08V_m40C slow_1p08V_110C fast_1p32V_m40C
 OTHER_BENCHES = startup:startup_time,startup_mode duty:duty
 other-corners: all
@@ -42,7 +44,7 @@ other-corners: all
 	  bench=$${b%%:*}; rows=$$(echo $${b#*:} | tr , ' '); \
 	  signoff sim signoff/hanvoc.toml $$bench --corner $$c --samples 0 -j 1 \
 	    --out build/other_corners/$$bench/$$c > build/other_corners/$$bench.$$c.log 2>&1 \
-	    || { cat build/other_corners/$$bench.$$c.log; exit 1; }; \
+	    || echo "signoff sim of $$bench at $$c ended with exit $$?"; \
 	  $(PYTHON) scripts/corner_rows.py --pending signoff/pending hanvoc signoff/hanvoc.limits.toml \
 	    build/other_corners/$$bench.$$c.log $$bench $$c $$rows; \
 	done; done

@@ -98,3 +98,59 @@ about 2 minutes. The per-bench times were not read from that run. By
 more than 12 and 16 minutes, and the extracted core made the tune bench about
 four times slower than its schematic, which is why the whole-chip rows still
 run on the schematic.
+
+The clean-clone ``.ci/run`` of commit fdf02cb (circuit of design notes 6.8
+to 6.10, 50 ns time steps while the ring is held, the chip bench counting
+its first window before enable, the supply bench at 1.08 V and 1.32 V only)
+took 30.7 minutes (1842 s). ``make startup-corners`` ran first, alone, for
+3.4 minutes; the hanvoc rows then took 1562 s and the planted fault 75 s,
+while ring_core.toml ran beside them (DRC, LVS, extraction and five benches
+in about 10 minutes). The table below gives the time of each bench's runs
+in that run, from the run folders' file times, with eight runs sharing the
+eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Sum of run times
+     - Longest run
+   * - chip
+     - 4
+     - 2674 s
+     - 866 s
+   * - duty
+     - 20
+     - 1827 s
+     - 110 s
+   * - tune
+     - 14
+     - 1810 s
+     - 148 s
+   * - supply
+     - 4
+     - 993 s
+     - 299 s
+   * - startup
+     - 10
+     - 788 s
+     - 92 s
+   * - current
+     - 1
+     - 757 s
+     - 757 s
+   * - restart
+     - 4
+     - 490 s
+     - 180 s
+   * - replica, powerup
+     - 8
+     - 142 s
+     - 29 s
+
+The whole-chip runs came to about 9500 s, against about 13500 s in the run
+of b7ed315. Since fdf02cb the startup stand-in (now ``make other-corners``,
+which also runs the duty bench at the three other corners) and the
+extracted-core tuning rows (``hanvoc_extracted.toml``, four tune runs of
+about 4 minutes each by ``signoff run`` alone) run beside the hanvoc rows.

@@ -408,6 +408,26 @@ extracted ring still at the top at both slow corners, and brought M1's
 headroom there down to 0.192 V. It was not kept. The tune rows on the
 extracted core stay pending with these three attempts.
 
+7.5 A mismatch seed that does not start at the floor
+----------------------------------------------------
+
+In ``make mismatch`` on commit 33fa5c1 the ring of seed 25 holds still at a
+tuning input of 0.2 V, with stage 4's outputs 34 mV apart, and runs at
+1.0 V. The frequency spread over the other 29 seeds (4.7 % at the floor)
+is also about twice the target, so the floor, where I2 is smallest and the
+stage gain least, is where mismatch in the loads tells most. The cause in
+that seed has not been looked at yet (doc/sweeps.rst).
+
+7.6 Buffers and divider at the corner crossings
+-----------------------------------------------
+
+``make crossings`` on commit 33fa5c1 found the c2c short of bandwidth at
+the top of the tuning range at slow_1p08V_m40C (3 cycles in 12 ns near 3.5
+GHz), a locked corner that CI's duty row does not reach because its samples
+run at typical only, and the divider dividing by 2.14 at ff, 1.08 V, 110 C
+and by 3.54 at ss with fast passives, 1.08 V, 110 C. Neither block has been
+looked at yet; both stand on the pending list with these figures.
+
 8 First-cut open failures
 =========================
 

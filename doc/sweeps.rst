@@ -10,10 +10,10 @@ from it) and its table to ``build/sweeps/mismatch.txt`` or
 ``build/sweeps/crossings.txt``, and fails when a figure is missing or out of
 its limit. ``SWEEPS_JOBS`` (default 2) sets how many ngspice runs go at once.
 
-The full sweeps have not been run yet. The tables below come from trials of
-the targets on a small case, run while the circuit was being changed
-(uncommitted edits to ``spice/v2i.sp`` and every bench), and are not a
-record of the circuit.
+The full sweeps were run once on commit 33fa5c1 (sections 1.1 and 2.1),
+both at ``SWEEPS_JOBS=3`` and side by side. The small trials of the targets
+on an earlier circuit are kept below them and are not a record of this
+circuit.
 
 1 Mismatch
 ==========
@@ -38,8 +38,33 @@ One tune run (both tuning ends, each after a 20 us power-up) took 2.1 to
 2.6 min with two runs at once, so the 31 runs take about 35 min at
 ``SWEEPS_JOBS=2`` and about 25 min at 3.
 
-Trial of the target, 3 seeds (not the record)
----------------------------------------------
+1.1 Record on commit 33fa5c1
+----------------------------
+
+Run 2026-12-24 03:07 UTC, commit 33fa5c1 with no file under ``spice``,
+``benches``, ``scripts``, ``signoff`` or ``sweeps`` changed, in about 23
+minutes::
+
+    make mismatch SWEEPS_JOBS=3
+
+The target failed (exit 2): sample 25 gave no figure. In that seed the
+ring holds still at a tuning input of 0.2 V (4 mV peak to peak on stage 4,
+the outputs 34 mV apart, over the last 6 ns of the run), while it runs at
+1.0 V with 488 mV. ``scripts/mismatch.py`` prints no statistics when a
+sample is missing, so the figures below were computed over the other 29
+samples by a by-hand numpy run over their ``post.log`` files, with the same
+statistic (sample sigma over mean). All three miss their targets.
+
+========== ======= ====== ========== ====== ===============
+figure     samples mean   sigma/mean target range
+========== ======= ====== ========== ====== ===============
+f_low_ghz  29      1.309  4.71 %     2.5 %  1.143 to 1.418
+f_high_ghz 29      3.265  3.00 %     2.5 %  3.075 to 3.446
+swing_mv   29      715.8  12.7 %     10 %   461.5 to 863.8
+========== ======= ====== ========== ====== ===============
+
+1.2 Trial of the target, 3 seeds (not the record)
+-------------------------------------------------
 
 Run 2026-12-24 00:56 UTC on commit d575321 with the uncommitted edits above,
 in 4 min 45 s::
@@ -106,7 +131,7 @@ xr_vtop follow R: the first crossing puts the smallest of them with the
 weakest transistors at the low supply and high temperature, the second the
 largest with the strongest. slow_1p08V_m40C is a locked corner, at which
 CI already runs tune, replica, powerup, supply, restart and chip, and
-``make startup-corners`` startup; duty is run there only by this target.
+``make other-corners`` startup and duty.
 
 The default benches are replica, powerup, startup, tune, duty and chip:
 chip is the only bench that judges the divider (main_corners), and duty the
@@ -115,8 +140,54 @@ one corner takes about 5 min without chip and 10 to 14 min more with it, so
 the 24 runs take roughly 45 min at ``SWEEPS_JOBS=2``. supply and restart
 have rows in the configuration and can be added to ``CROSSING_BENCHES``.
 
-Trial of the target, replica at slow_rcbcs_1p08V_110C (not the record)
-----------------------------------------------------------------------
+2.1 Record on commit 33fa5c1
+----------------------------
+
+Run 2026-12-24 03:07 UTC, commit 33fa5c1 with no file under ``spice``,
+``benches``, ``scripts``, ``signoff`` or ``sweeps`` changed, in about 37
+minutes::
+
+    make crossings SWEEPS_JOBS=3
+
+The target failed (exit 2): 9 of 68 figures missed or gave no value.
+
+==================== ============ =============== =============== ===================== =====================
+row                  limit        slow_1p08V_m40C fast_1p08V_110C slow_rcbcs_1p08V_110C fast_rcwcs_1p32V_m40C
+==================== ============ =============== =============== ===================== =====================
+tune_low             <= 2.3 GHz   1.547           1.334           1.183                 1.403
+tune_high            >= 2.8 GHz   3.505           3.064           2.809                 3.423
+swing                >= 300 mV    317.6           594.1           437.7                 901.7
+startup_time         <= 20 ns     0.6358          1.506           1.326                 0.9446
+startup_mode         >= 1         1               1               1                     1
+duty                 45 to 55 %   no value        52.32           no value              56.02 MISSED
+main_corners         3.99 to 4.01 4               2.139 MISSED    3.543 MISSED          4
+replica_stability    >= 45 deg    no value        102             105.4                 94.25
+replica_cm_stability >= 45 deg    63.56           70.9            73.6                  63.03
+powerup_settles      <= 50 mV     1.191           0.8814          1.103                 0.7124
+powerup_servo        <= 5 mV      0.0023          0.2534          0.4229                0.0374
+vb2_headroom         >= 0.1 V     0.1426          0.1588          0.09656 MISSED        0.2645
+m1_headroom          >= 0.2 V     0.2075          0.3883          0.3229                0.4467
+tail_headroom        >= 0.18 V    0.2093          0.2018          0.1835                0.2588
+opened_m2_on         >= 1 uA      4.877           8.397           6.797                 5.501
+servo_stability      >= 45 deg    70.78           55.6            56.97                 71.18
+bias_loop_crossings  <= 0         2 MISSED        0               1 MISSED              0
+==================== ============ =============== =============== ===================== =====================
+
+The blocks that stop working or miss a row at a crossing are listed below;
+none is mended yet, and each stands in ``signoff/pending``.
+
+- The c2c (duty): at slow_1p08V_m40C and slow_rcbcs_1p08V_110C it gives 3
+  and 6 clock cycles in the 12 ns measured at a tuning input of 1.0 V (ring
+  near 3.5 GHz and 2.8 GHz), and at fast_rcwcs_1p32V_m40C 56.0 % duty.
+  At slow_1p08V_m40C at 0.2 V it starts 8 ns after enable and then runs.
+- The divider (main_corners): at fast_1p08V_110C the ring runs 2.14
+  times as fast as clk_div instead of 4 (code 46 against 24.6 expected), and at
+  slow_rcbcs_1p08V_110C at 3.54.
+- vb2_headroom at slow_rcbcs_1p08V_110C (0.097 V) and the swing loop
+  without gain (bias_loop_crossings, replica_stability) as at the CI corners.
+
+2.2 Trial of the target, replica at slow_rcbcs_1p08V_110C (not the record)
+--------------------------------------------------------------------------
 
 Run 2026-12-24 01:02 UTC on commit d575321 with the uncommitted edits above,
 in 17 s::

@@ -36,11 +36,17 @@ def read_limits(path, rows):
 
 
 def read_figures(text, bench, corner):
-    """Figures of the line 'BENCH CORNER: a=1, b=2' that signoff sim prints."""
+    """Figures of the line 'BENCH CORNER: a=1, b=2' that signoff sim prints.
+
+    A run whose measurement script failed ('BENCH CORNER: the post of bench
+    BENCH exited with N: ...') printed no figure, so every row is a miss.
+    """
     prefix = f"{bench} {corner}:"
     lines = [line for line in text.splitlines() if line.startswith(prefix)]
     if len(lines) != 1:
         raise RowError(f"{len(lines)} summary lines for {bench} at {corner}, one needed")
+    if re.match(rf"\s*the post of bench {re.escape(bench)} exited with \d+: ", lines[0][len(prefix):]):
+        return {}
     figures = {}
     for item in lines[0][len(prefix):].split(","):
         match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)=(\S+)\s*", item)

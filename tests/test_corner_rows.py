@@ -113,3 +113,27 @@ def test_pending_rows_that_are_met_print_met(tmp_path, capsys):
     pending = "hanvoc:spec:startup_time   x\nhanvoc:spec:startup_mode   x\n"
     assert run_pending(tmp_path, MET, pending) == 0
     assert "met startup_mode = 1 at slow_1p08V_m40C" in capsys.readouterr().out
+
+
+POST_FAILED = ("startup slow_1p08V_m40C: the post of bench startup exited with 1: ringmeas: "
+               "3 cycles after 20008.00 ns, 10 needed; see post.log\nNot a sign-off.\n")
+
+
+def test_failed_measurement_is_a_miss(tmp_path, capsys):
+    assert run(tmp_path, POST_FAILED) == 1
+    assert "MISSED startup_time = no value" in capsys.readouterr().out
+
+
+def test_failed_measurement_of_a_pending_row_is_listed(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("hanvoc:spec:startup_time  reason\nhanvoc:spec:startup_mode  reason\n")
+    path = tmp_path / "sim.log"
+    path.write_text(POST_FAILED)
+    code = corner_rows.main(["corner_rows.py", "--pending", str(pending), "hanvoc", LIMITS,
+                             str(path), "startup", "slow_1p08V_m40C", *ROWS])
+    assert code == 0
+    assert "MISSED startup_mode = no value at slow_1p08V_m40C (pending)" in capsys.readouterr().out
+
+
+def test_post_failure_of_another_bench_is_garbled(tmp_path):
+    assert run(tmp_path, POST_FAILED.replace("bench startup exited", "bench duty exited")) == 1

@@ -13,10 +13,12 @@ static CML divide-by-4 clocks a SystemVerilog test-mode counter that a
 production tester reads.
 
 This is the second cut of the circuit. The ring core is drawn
-(`layout/ring_core.tcl`) and passes DRC and LVS, but the whole-circuit rows
-still run on its schematic with wire loads taken from its extraction.
-`signoff/pending` lists every row that is not met, with its figure, and
-every part not built yet.
+(`layout/ring_core.tcl`) and passes DRC and LVS. The tuning and swing rows
+run on its extraction at every corner in `signoff/hanvoc_extracted.toml`,
+and on its schematic, with wire loads taken from the extraction, in
+`signoff/hanvoc.toml`, which also holds their mismatch samples and every
+other row. `signoff/pending` lists every row that is not met, with its
+figure, and every part not built yet.
 
 ## 1 Block diagram
 
@@ -41,36 +43,45 @@ script from the kit's device generators.
 
 ## 2 Results
 
-The clean-clone `bash .ci/run` of commit b7ed315 (2026-12-23) ended SIGNOFF
-PASS for `signoff/ring_core.toml` (the drawn core: DRC, LVS, extraction and
-its two fixed-bias rows on the extraction) and SIGNOFF OPEN for
-`signoff/hanvoc.toml`, with 15 of 30 rows passed and the planted fault
-caught. It took 49 minutes, past the 30 minutes aimed at. All whole-circuit
-figures come from the schematic, with wire loads taken from the core's
-extraction. The failures of that run were:
+The clean-clone `bash .ci/run` of commit fdf02cb (2026-12-24, 31 minutes)
+gave the figures below for `signoff/hanvoc.toml`. That commit had the
+circuit of this one; since then the replica's start-up devices have been
+renamed, the extracted-core tuning rows have moved into a configuration of
+their own, and the pending list has been written from the run. Each figure
+is the worst over the corners run (over the ten or twenty typical mismatch
+samples for a sampled row) and comes from the schematic with the drawn
+core's wire loads. The extracted-core figures come from `signoff run
+signoff/hanvoc_extracted.toml` on the same circuit before commit 33fa5c1.
 
-- no value at slow_1p08V_m40C for swing, supply_shift, main_corners and
-  replica_stability;
-- powerup_settles at 132 mV (limit 50 mV) and m1_headroom at 0.192 V (limit
-  0.2 V), both at slow_1p08V_m40C;
-- the model, logic and flow rows, whose parts are not built.
+| row | limit | figure | corner | source |
+|---|---|---|---|---|
+| tune_low | at most 2.3 GHz | 1.385 GHz | typ_1p20V_25C, 10 samples | schematic |
+| tune_high | at least 2.8 GHz | 3.132 GHz | typ_1p20V_25C, 10 samples | schematic |
+| swing | at least 300 mV | 318 mV | slow_1p08V_m40C | schematic |
+| tune_low | at most 2.3 GHz | 1.56 GHz, 1.61 GHz; no value at the slow corners | typ, fast | extracted |
+| tune_high | at least 2.8 GHz | 3.70 GHz, 3.88 GHz; the ring holds still at 1.0 V at the slow corners | typ, fast | extracted |
+| startup_time | at most 20 ns | 1.52 ns | typ_1p20V_25C, 10 samples (0.64 ns to 1.30 ns at the other corners, one run each) | schematic |
+| startup_mode | 1 | 1 | every corner | schematic |
+| supply_shift | at most 8 % | 14.35 % (missed); 6.53 % at typical | slow_1p08V_m40C | schematic |
+| duty | 45 % to 55 % | 53.0 % | typ_1p20V_25C, 20 samples | schematic |
+| current | at most 14 mA | 12.05 mA | typ_1p20V_25C | schematic |
+| code | at most 1 count | 0.54 counts | typ_1p20V_25C | schematic and logic |
+| main_typical | 2.3 GHz to 2.8 GHz | 2.446 GHz | typ_1p20V_25C | schematic |
+| main_corners | 3.99 to 4.01 | 4.000 | every corner | schematic |
+| replica_stability | at least 45 deg | no value at slow_1p08V_m40C (missed) | slow_1p08V_m40C | schematic |
+| replica_cm_stability | at least 45 deg | 62.7 deg | fast_1p32V_m40C | schematic |
 
-The table below gives typical figures from `signoff sim` runs of the same
-circuit before the clean-clone run (schematic with the extraction's wire
-loads, typ_1p20V_25C).
-
-| row | limit | figure | bench |
-|---|---|---|---|
-| tune_low | at most 2.3 GHz | 1.31 GHz | tune |
-| tune_high | at least 2.8 GHz | 3.07 GHz (target 4.0 GHz) | tune |
-| swing | at least 300 mV | 587 mV | tune |
-| frequency at 0.6 V | 2.3 to 2.8 GHz (main_typical) | 2.57 GHz | startup |
-| duty | 45 % to 55 % | 52.4 % nominal, 52.9 % in the CI report | duty |
-| restart_mode, restart_stop (own) | 1, at most 5 mV | 1, 0.40 mV | restart |
-| replica margins (swing, common mode, servo) | at least 45 deg | 104, 63, 62 deg at the floor; swing loop below unity gain at the top | replica |
-
-`signoff/pending` gives every row that is not met, with its figure and
-reason.
+The project's own rows gave: powerup_settles 1.19 mV, powerup_servo 0.55
+mV, vb2_headroom 0.132 V, m1_headroom 0.208 V, tail_headroom 0.209 V,
+opened_m2_on 4.9 uA, servo_stability 62.9 deg, restart_mode 1 and
+restart_stop 0.42 mV, all met; bias_loop_crossings 2 and i2_supply 9.1 %
+were missed. The model, logic and flow rows have no bench yet. The planted
+fault `ring_uncrossed` was caught by startup_mode. In the same run `signoff/ring_core.toml` passed DRC, LVS (94 devices),
+extraction (999 fF of wiring), its three rows on the core alone at fixed
+typical bias (2.98 GHz, 491 mV, 44.5 deg between stages) and the planted
+layout fault `layout_uncrossed`, caught by the core_mode row at 359 deg. It
+ended SIGNOFF FAIL only on the whole-circuit tuning rows that commit had put
+there, which are now in `signoff/hanvoc_extracted.toml`.
 
 ## 3 Set-up
 
@@ -90,7 +101,10 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is on `signoff/pending`.
 
 While designing, one bench runs at one corner with
-`make sim BENCH=tune CORNER=typ_1p20V_25C`.
+`make sim BENCH=tune CORNER=typ_1p20V_25C`. `make mismatch` (30 mismatch
+seeds of the tune bench) and `make crossings` (the shortest benches at the
+corner crossings of the specification's ranges) run outside CI, and their
+records are in `doc/sweeps.rst`.
 
 ## 4 Ports
 
@@ -121,6 +135,8 @@ The folders are listed below.
 | `rtl/`, `synth/` | test-mode logic, its d_cosim wrapper and its Yosys script |
 | `benches/` | ngspice testbenches, one a row of the specification |
 | `scripts/` | waveform measurements and the gate-netlist writer |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | the mismatch and corner-crossing sweeps outside CI |
+| `layout/` | the ring core's Magic script and its make file |
 | `tests/` | pytest tests, their cases and planted faults |
 | `doc/` | design notes, design review table, bench run times |
