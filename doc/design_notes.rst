@@ -388,6 +388,29 @@ reference, its output-side devices near triode, while the NMOS still passed
 0.94 mA of ring tail. The NMOS needs a larger gate-source voltage at its
 current to sit inside the first stage's range. The change was not kept.
 
+The third attempt replaced the first stage by a folded cascode: the same
+pairs into PMOS folding sources (16u/2u, 50 uA) and cascodes (24u/0.5u), with
+an NMOS mirror (16u/4u) at the output and the PMOS second stage kept. The
+output then reaches 0.2 V and the pairs' drains sit 0.3 V above their
+sources. On a scratch copy of the replica bench at all four corners the
+first stage's gain rose from 12 to between 15 and 30, and the swing loop's
+dc gain at the floor at slow_1p08V_m40C from 0.31 to 8.7. Two faults were
+left. With the opened loads now held at the reference, the tail current at
+the top of the range at slow_1p08V_m40C rose to 1.9 mA, near the 2.2 mA cap,
+with M1's source-drain voltage at 0.158 V: M1 leaves saturation there, the
+opened outputs stop parting as the tail current rises, and the loop gain
+stayed between 0.1 and 0.3. A smaller reference (swing resistor of 4 um and
+3.6 um for 5.6 um) brought the top back at slow_1p08V_110C but starved the
+floor at slow_1p08V_m40C, where the ring, at 0.53 mA a stage, held still
+(tune bench by ``signoff sim``). With 5.2 um, wider pairs (16u/2u) and an
+8 um output mirror the floor there got 0.70 mA and the ring still held
+still, while the plain first stage gives it 0.80 mA and it runs. The change
+was not kept. The swing loop's
+rows stay pending with these three attempts. A fixed reference difference
+cannot serve both ends at the slow corners, because the opened loads'
+resistance halves from the floor to the top while the stage's start-up
+margin does not.
+
 7.4 Extracted core stops at the top of tuning at the slow corners
 -----------------------------------------------------------------
 
@@ -415,8 +438,38 @@ In ``make mismatch`` on commit 33fa5c1 the ring of seed 25 holds still at a
 tuning input of 0.2 V, with stage 4's outputs 34 mV apart, and runs at
 1.0 V. The frequency spread over the other 29 seeds (4.7 % at the floor)
 is also about twice the target, so the floor, where I2 is smallest and the
-stage gain least, is where mismatch in the loads tells most. The cause in
-that seed has not been looked at yet (doc/sweeps.rst).
+stage gain least, is where mismatch in the loads tells most
+(doc/sweeps.rst).
+
+Seed 25 was then run alone: the tune bench's deck for another sample with
+``.option seed=25``, held 60 ns to 150 ns after enable instead of 24 ns.
+The ring does start, but slowly: the kick dies away within 10 ns and the
+ring's own mode then grows over 40 ns to only 135 mV peak to peak at
+1.30 GHz, in the right mode (135 degrees from stage 1 to stage 4). Its tail
+line sits at 0.37 V against 0.47 V in seed 2 at the same time, so the swing
+loop has set a far smaller tail current. Each opened replica load's sink
+differs from the closed load's by an eighth of its current, so a threshold
+mismatch in those quarter-scale M1s and sinks moves the regulated tail
+current by several times its own share. Three changes were tried on seed
+25 alone, each with the ring held 60 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Seed 25 at 0.2 V
+   * - v2i floor 6 units for 5, span 18 for 19 (same ceiling)
+     - 240 mV, 1.43 GHz
+   * - v2i floor 7 units
+     - 290 mV, 1.56 GHz
+   * - floor 6 units and swing resistor 6.4 um for 5.6 um
+     - 335 mV, 1.43 GHz
+
+The last one cost the swing loop its crossing at the top at typ_1p20V_25C
+and at both ends at slow_1p08V_110C (replica bench at all four corners) and
+raised the floor at slow_1p08V_m40C to 1.81 GHz, and none of them was kept.
+A replica at half scale instead of a quarter, for a square root of two less
+mismatch at 0.2 mA to 0.4 mA more supply current, is the next step.
 
 7.6 Buffers and divider at the corner crossings
 -----------------------------------------------
@@ -427,6 +480,71 @@ GHz), a locked corner that CI's duty row does not reach because its samples
 run at typical only, and the divider dividing by 2.14 at ff, 1.08 V, 110 C
 and by 3.54 at ss with fast passives, 1.08 V, 110 C. Neither block has been
 looked at yet; both stand on the pending list with these figures.
+
+7.7 Supply shift at slow_1p08V_m40C
+----------------------------------
+
+At slow_1p08V_m40C the frequency falls by 14 % from 1.08 V to 1.32 V at
+tuning inputs of 0.2 V and 0.6 V, and by 2 % at 1.0 V. The stage common mode
+is ground-referenced and rises only 52 mV with the supply, so at 1.08 V M1
+has 0.22 V of source-drain voltage and runs near triode. Its lower output
+resistance then holds the swing down (526 mV against 874 mV at 0.6 V) and
+the ring runs faster. The tail current differs by 4 % between the two
+supplies, so the swing loop is not the cause there. I2 moves by 8 % at the
+floor, because each load's I_X source sits at a fixed ground-referenced
+drain and its copy in the servo's reference does not.
+
+Each attempt was a ``signoff sim`` of the supply bench at slow_1p08V_m40C on
+a scratch copy. The figures are the shift at 0.2 V, 0.6 V and 1.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Shift
+     - Cost
+   * - none (commit 83b856c)
+     - 14.3 %, 14.2 %, 2.3 %
+     -
+   * - common mode 25 mV lower (vts resistor 10 um for 12 um)
+     - 6.5 %, 11.5 %, 3.6 %
+     - tail and vb2 headroom
+   * - M1 fingers 12.5 um for 10 um
+     - 10.7 %, 10.0 %, 0.3 %
+     - capacitance on x and out
+   * - pair 48 um for 32 um, common-mode reference device to match
+     - 7.9 %, 11.8 %, 3.4 %
+     - 10 % of the top frequency
+   * - both of the first two
+     - 4.9 %, 7.9 %, 1.1 %
+     - see below
+   * - servo reference I_X taken through a copy of M3, so that its drain
+       follows x; with the lower common mode
+     - 7.3 %, 12.2 %, 4.1 %
+     - I2 shift at the floor 2.9 % for 6.8 %
+   * - all three of the above
+     - 5.7 %, 8.5 %, 1.7 %
+     -
+   * - vts resistor 9.5 um, enable switches 64 um, M2 fingers 7 um, so
+       that the tail drains and vb2 keep their rows with the lower common
+       mode
+     - 6.5 %, 12.8 %, 6.3 %
+     - swing at 1.32 V up to 1.0 V
+
+The lower common mode with the wider M1 meets the limit at this corner
+(7.89 %), but it moves the other corners past their rows: at slow_1p08V_110C
+the top of tuning falls to 2.755 GHz against 2.8 GHz (tune bench) and vb2 to
+0.094 V against 0.1 V (replica bench), and the tail drains sit at 0.183 V to
+0.186 V against 0.18 V. It was not kept. The last attempt freed half of
+the 32 mV that the enable switch takes in every stage (held ring at 0.6 V,
+1.08 V) and widened M2 for vb2, so that every headroom row held at all four
+corners with a lower common mode (replica bench), but the wider M2 raised
+the swing at 1.32 V to 1.0 V and the shift at 0.6 V stayed at 12.8 %. It
+was not kept either. The stack of M1, pair, enable switch and tail does not
+fit 1.08 V at ss and -40 C with margin on every device, and the supply
+shift stays pending with these attempts. The swing at 1.32 V, which the
+swing loop holds only through the opened loads' dc difference, is the
+larger term at 0.6 V.
 
 8 First-cut open failures
 =========================
