@@ -59,14 +59,14 @@ foreach vt 0.2 1.0
   op
 
   * Headroom at the balanced point of stage 2. Device currents come from
-  * the replica, whose closed load carries I_tail/8 in its sink and a quarter
+  * the replica, whose closed load carries I_tail/4 in its sink and half
   * of a ring load's I2, so that the figures keep their names on the drawn
   * core's extraction, whose devices are renumbered.
   let vsd1 = v(vdd) - v(p2)
   let tail_v = v(xcore.x2.tail)
   let vb2_now = v(vb2)
-  let itail = 8 * @n.xrep.xsc.nsg13_lv_nmos[ids]
-  let i2 = 4 * abs(@n.xrep.xlc.xm2.nsg13_lv_pmos[ids])
+  let itail = 4 * @n.xrep.xsc.nsg13_lv_nmos[ids]
+  let i2 = 2 * abs(@n.xrep.xlc.xm2.nsg13_lv_pmos[ids])
   let i2_heavy = abs(@n.xrep.xlh.xm2.nsg13_lv_pmos[ids])
   let i2_light = abs(@n.xrep.xll.xm2.nsg13_lv_pmos[ids])
   let ratio = i2 / itail

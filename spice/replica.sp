@@ -10,21 +10,23 @@
 .subckt replica tailg tl_amp tl_in va vb2_amp vb2 vbx nbias pbias vdd vss
 
 * ------------------------------------------------------------------------------
-* Replica loads, quarter scale, sinks copy the ring tail
+* Replica loads, half scale, sinks copy the ring tail
 * ------------------------------------------------------------------------------
 
-* closed load at I_tail/2 (8 of the ring tail's 64 fingers)
-XLC oc xc xc yc va vb2 vbx vdd vss casfai s=0.25
-XSC oc tailg vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u pd=12.3u
+* closed load at I_tail/2 (16 of the ring tail's 64 fingers). Half scale
+* rather than a quarter: in one of 30 mismatch seeds the quarter-scale
+* replica set the tail so low that the ring held still at the floor.
+XLC oc xc xc yc va vb2 vbx vdd vss casfai s=0.5
+XSC oc tailg vss vss sg13_lv_nmos w=16u l=0.5u ng=16 as=3.2p ad=3.2p ps=23.4u pd=23.4u
 
 * opened loads at 9 I_tail/16 and 7 I_tail/16, M1 gate held at xc, so each
 * M2 carries I2 -+ I_tail/16 and their outputs differ by I_tail/8 times R_hf.
 * At 5/8 and 3/8 the heavier load's M2 cut off at the floor of the tuning
 * range and the loops fell into a relaxation cycle.
-XLH oh xh xc yh va vb2 vbx vdd vss casfai s=0.25
-XSH oh tailg vss vss sg13_lv_nmos w=9u l=0.5u ng=9 as=1.86p ad=1.86p ps=13.7u pd=13.7u
-XLL ol xl xc yl va vb2 vbx vdd vss casfai s=0.25
-XSL ol tailg vss vss sg13_lv_nmos w=7u l=0.5u ng=7 as=1.48p ad=1.48p ps=11u pd=11u
+XLH oh xh xc yh va vb2 vbx vdd vss casfai s=0.5
+XSH oh tailg vss vss sg13_lv_nmos w=18u l=0.5u ng=18 as=3.6p ad=3.6p ps=26.3u pd=26.3u
+XLL ol xl xc yl va vb2 vbx vdd vss casfai s=0.5
+XSL ol tailg vss vss sg13_lv_nmos w=14u l=0.5u ng=14 as=2.8p ad=2.8p ps=20.5u pd=20.5u
 
 * ------------------------------------------------------------------------------
 * Swing reference, ground-referenced near the output level

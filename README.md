@@ -6,7 +6,7 @@ each an NMOS pair loaded by two cascoded flipped active inductors (CASFAI),
 run near 2.5 GHz at a tuning input of 0.6 V. The tuning current sets the
 current I2 of every load's M2: a servo turns the cascode gates (`va`) until
 the mean of the eight loads' `y` nodes equals a reference load fed by the
-V2I. A quarter-scale replica of the load holds the swing by setting the tail
+V2I. A half-scale replica of the load holds the swing by setting the tail
 current, and a slow loop holds the stage common mode, referenced to ground,
 through the M2 gates (`vb2`). A CML to CMOS buffer drives `clk_out`, and a
 static CML divide-by-4 clocks a SystemVerilog test-mode counter that a
