@@ -468,8 +468,18 @@ current by several times its own share. Three changes were tried on seed
 The last one cost the swing loop its crossing at the top at typ_1p20V_25C
 and at both ends at slow_1p08V_110C (replica bench at all four corners) and
 raised the floor at slow_1p08V_m40C to 1.81 GHz, and none of them was kept.
-A replica at half scale instead of a quarter, for a square root of two less
-mismatch at 0.2 mA to 0.4 mA more supply current, is the next step.
+
+The replica was then drawn at half scale instead of a quarter (commit
+17c7cb7), for a square root of two less mismatch in its M1s and sinks. In
+``make mismatch`` on that commit seed 25 runs at 1.314 GHz at 0.2 V with
+326 mV of swing, and every seed gives a figure (doc/sweeps.rst). The
+replica bench gave the same headroom and loop figures as before at the four
+locked corners, the tune bench 1.541 GHz to 3.500 GHz with 318 mV at
+slow_1p08V_m40C and 1.280 GHz to 2.887 GHz at slow_1p08V_110C (2.892 GHz
+before), and the supply current at typ_1p20V_25C rose from 12.05 mA to
+12.63 mA (``signoff sim`` of each, one corner at a time). The spread over
+the other seeds hardly moved, so the frequency and swing sigmas stay
+pending.
 
 7.6 Buffers and divider at the corner crossings
 -----------------------------------------------

@@ -246,13 +246,16 @@ describe the first cut where the second cut has replaced a part.
      - The 2.5 % mismatch target cannot be met with an open-loop M3 copy.
      - breaks tune rows
      - The servo, with 40 um2 PMOS inputs and a 64 um2 mirror.
-     - The 30-seed run is not built (pending).
+     - ``make mismatch`` on commit 17c7cb7: 4.52 % and 2.90 %, missed and
+       pending.
    * - R21
      - The current budget no longer held.
      - removes the current margin
-     - Replica at quarter scale kept; the tail ceiling is lower than planned
-       (about 0.6 mA).
-     - ``current.idd_ma``.
+     - Replica at quarter scale kept at first; it went to half scale for
+       mismatch (design note 7.5), for 0.6 mA more. The tail ceiling is
+       lower than planned.
+     - ``current.idd_ma``: 12.63 mA at typ_1p20V_25C by ``signoff sim`` on
+       commit 17c7cb7.
    * - C1
      - The V2I's undegenerated weak-inversion pair steers the whole span
        within about 0.15 V of vref: about 17 GHz/V at mid-range, 1.6 times
@@ -268,8 +271,10 @@ describe the first cut where the second cut has replaced a part.
        open-loop copy through va: sigma of I_tail estimated near 26 % at the
        floor.
      - breaks swing over mismatch
-     - Not built yet: M2 replicas fed straight from I_V and tail copies.
-     - ``tune.swing_mv`` over ten samples; the 30-seed run is not built.
+     - Replica at half scale (design note 7.5). M2 replicas fed straight
+       from I_V and tail copies are not built.
+     - ``tune.swing_mv`` over ten samples; ``make mismatch`` on commit
+       17c7cb7: 14.0 % of swing against 10 %, missed and pending.
    * - C3
      - At slow_1p08V_m40C the V2I tail sits near 0.05 V at vtune 0.2 V, and
        below 0 V with fast resistors.

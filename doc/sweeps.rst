@@ -10,8 +10,9 @@ from it) and its table to ``build/sweeps/mismatch.txt`` or
 ``build/sweeps/crossings.txt``, and fails when a figure is missing or out of
 its limit. ``SWEEPS_JOBS`` (default 2) sets how many ngspice runs go at once.
 
-The full sweeps were run once on commit 33fa5c1 (sections 1.1 and 2.1),
-both at ``SWEEPS_JOBS=3`` and side by side. The small trials of the targets
+The full sweeps were run once on commit 33fa5c1 (sections 1.2 and 2.1),
+both at ``SWEEPS_JOBS=3`` and side by side, and the mismatch sweep again on
+commit 17c7cb7 with the half-scale replica (section 1.1). The small trials of the targets
 on an earlier circuit are kept below them and are not a record of this
 circuit.
 
@@ -38,7 +39,34 @@ One tune run (both tuning ends, each after a 20 us power-up) took 2.1 to
 2.6 min with two runs at once, so the 31 runs take about 35 min at
 ``SWEEPS_JOBS=2`` and about 25 min at 3.
 
-1.1 Record on commit 33fa5c1
+1.1 Record on commit 17c7cb7
+----------------------------
+
+Run 2026-12-24 06:19 UTC on a clean clone of commit 17c7cb7 (replica at
+half scale, design note 7.5), in about 6 minutes::
+
+    make mismatch SWEEPS_JOBS=4
+
+Every seed gave a figure, seed 25 included (1.314 GHz at 0.2 V, 3.060 GHz
+at 1.0 V and 326 mV of swing, the lowest swing of the 30). All three
+figures still miss their targets (exit 1).
+
+========== ======= ====== ========== ====== ===============
+figure     samples mean   sigma/mean target range
+========== ======= ====== ========== ====== ===============
+f_low_ghz  30      1.306  4.52 %     2.5 %  1.142 to 1.417
+f_high_ghz 30      3.240  2.90 %     2.5 %  3.060 to 3.410
+swing_mv   30      696.5  14.01 %    10 %   326.0 to 848.2
+========== ======= ====== ========== ====== ===============
+
+Over the 29 seeds other than 25 (a by-hand numpy run over the same
+``post.log`` files) sigma over mean is 4.60 % at 0.2 V, 2.75 % at 1.0 V and
+9.76 % for the swing, against 4.71 %, 3.00 % and 12.7 % in the record below.
+Halving the replica's mismatch narrowed the frequency spread little. The
+ring's own devices were not run alone to show how much of the rest is
+theirs.
+
+1.2 Record on commit 33fa5c1
 ----------------------------
 
 Run 2026-12-24 03:07 UTC, commit 33fa5c1 with no file under ``spice``,
@@ -63,7 +91,7 @@ f_high_ghz 29      3.265  3.00 %     2.5 %  3.075 to 3.446
 swing_mv   29      715.8  12.7 %     10 %   461.5 to 863.8
 ========== ======= ====== ========== ====== ===============
 
-1.2 Trial of the target, 3 seeds (not the record)
+1.3 Trial of the target, 3 seeds (not the record)
 -------------------------------------------------
 
 Run 2026-12-24 00:56 UTC on commit d575321 with the uncommitted edits above,
