@@ -25,6 +25,7 @@
 .csparam vmid = {vdd / 2}
 
 vsup    vdd    0      {vdd}
+vdiv    vddiv  0      {vdd}
 
 * bias reference: ideal 50 uA into the bias block's diode
 ibias   0      nbias  50u
@@ -40,7 +41,7 @@ rringn  ringn  inn    1k
 * Device under test
 * ------------------------------------------------------------------------------
 
-xdiv    in     inn    div    divn   nbias  vdd    0     div4
+xdiv    in     inn    div    divn   nbias  vddiv  0     div4
 xc2c    div    divn   clk_div       nbias  vdd    0     c2c
 
 * one flip-flop clock pin and a buffer
@@ -51,14 +52,17 @@ cload   clk_div 0     10f
 .ic v(xdiv.mid1)={vdd} v(xdiv.mid1n)={vdd-0.4} v(xdiv.half1)={vdd} v(xdiv.half1n)={vdd-0.4}
 +   v(xdiv.mid2)={vdd} v(xdiv.mid2n)={vdd-0.4} v(div)={vdd} v(divn)={vdd-0.4}
 
-.save v(in) v(inn) v(clk_div) i(vsup)
+.save v(in) v(inn) v(clk_div) i(vsup) i(vdiv)
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
 .control
-let tsettle = 5n
+* The c2c's input coupling starts from the flip-flops' initial state and
+* settles with a 10 ns time constant; counted before 30 ns it moves the
+* output edges by up to a tenth of an input cycle.
+let tsettle = 30n
 let tstop   = tsettle + 56 / fin
 let tmax    = 0.01 / fin
 tran 1p $&tstop 0 $&tmax
@@ -84,13 +88,32 @@ let ncycles = mean(edges * inside) * (count - 1)
 let div_ratio = ncycles / 10
 echo "div_ratio = $&div_ratio"
 
+* share of each output cycle above mid supply
+let vclk = v(clk_div)
+let thigh = 0
+let tfrom = tout1 - 1p
+let k = 0
+while k < 10
+  meas tran tup   when vclk=$&vmid rise=1 from=$&tfrom
+  meas tran tdown when vclk=$&vmid fall=1 from=$&tup
+  let thigh = thigh + tdown - tup
+  let tfrom = tdown
+  let k = k + 1
+end
+let duty_pct = 100 * thigh / (tout2 - tout1)
+echo "duty_pct = $&duty_pct"
+
 let idd = 0
-meas tran idd avg i(vsup) from=$&tout1 to=$&tout2
+let idiv = 0
+meas tran idd  avg i(vsup) from=$&tout1 to=$&tout2
+meas tran idiv avg i(vdiv) from=$&tout1 to=$&tout2
 if idd = 0
   echo "idd_div_ma: no supply current measured"
   quit 1
 end
-let idd_div_ma = -1000 * idd
+let idd_div4_ma = -1000 * idiv
+let idd_div_ma  = -1000 * (idd + idiv)
+echo "idd_div4_ma = $&idd_div4_ma"
 echo "idd_div_ma = $&idd_div_ma"
 quit 0
 .endc

@@ -488,8 +488,23 @@ pending.
 the top of the tuning range at slow_1p08V_m40C (3 cycles in 12 ns near 3.5
 GHz), a locked corner that CI's duty row does not reach because its samples
 run at typical only, and the divider dividing by 2.14 at ff, 1.08 V, 110 C
-and by 3.54 at ss with fast passives, 1.08 V, 110 C. Neither block has been
-looked at yet; both stand on the pending list with these figures.
+and by 3.54 at ss with fast passives, 1.08 V, 110 C.
+
+At both hot crossings the divider's flip-flops lost their state while
+toggling: their outputs settled at the balanced point, and the c2c behind
+them, with no input, ran on its own at the rate the chip bench counted.
+Both corners have low-end rppd, so the latch swing falls to about 0.32 V at
+1.08 V and 110 C, and the clock pair runs near triode. slow_1p08V_110C, with
+the same transistors and high-end resistors, divided correctly, so the load
+resistance against the tail current decides it. The hold pair was widened
+from 3 um to 5 um, for more gain in the hold loop. The divider smoke bench
+then divides by exactly 4 at 1.1, 2, 3 and 4 GHz at both crossings and the
+four locked corners (0.85 V input common mode, 0.33 V per side, and at
+0.65 V to 0.78 V, where the chip bench shows the ring's stage 4), for
+0.01 mA to 0.025 mA more divider current. The chip bench by ``signoff
+sim`` at the two crossings gave ratios of 4.00002 and 3.99998. At 4 GHz,
+1.02 V, 125 C with slow transistors and low-end resistors, outside the
+specified range, the second flip-flop still fails.
 
 7.7 Supply shift at slow_1p08V_m40C
 ----------------------------------

@@ -28,9 +28,10 @@ xclkn   hold   clkn   tail   vss  sg13_lv_nmos w=4u  l=0.13u      as=1.36p ad=1.
 xdata   qn     d      track  vss  sg13_lv_nmos w=3u  l=0.13u      as=1.02p ad=1.02p ps=6.68u  pd=6.68u
 xdatan  q      dn     track  vss  sg13_lv_nmos w=3u  l=0.13u      as=1.02p ad=1.02p ps=6.68u  pd=6.68u
 
-* same size as the data pair: a weaker hold pair lost its state at 1.3 GHz
-xhold   qn     q      hold   vss  sg13_lv_nmos w=3u  l=0.13u      as=1.02p ad=1.02p ps=6.68u  pd=6.68u
-xholdn  q      qn     hold   vss  sg13_lv_nmos w=3u  l=0.13u      as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+* Wider than the data pair for loop gain. At 3 um the second flip-flop lost
+* its state at 1.08 V and 110 C with low-end rppd, where the swing is 0.33 V.
+xhold   qn     q      hold   vss  sg13_lv_nmos w=5u  l=0.13u      as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+xholdn  q      qn     hold   vss  sg13_lv_nmos w=5u  l=0.13u      as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 
 * ------------------------------------------------------------------------------
 * Loads
