@@ -354,7 +354,8 @@ tuning ends) is not built.
 
 The second c2c holds 50 % to 53.6 % duty from 0.3 GHz to 4.0 GHz at typical
 (its own smoke bench) but gives fewer than ten cycles at 5.3 GHz at typical
-and at the slow corners, the top of the ring span.
+and at the slow corners, the top of the ring span. Its third form is in
+note 7.6.
 
 7.3 Swing loop without gain at the slow corners
 -----------------------------------------------
@@ -505,6 +506,57 @@ four locked corners (0.85 V input common mode, 0.33 V per side, and at
 sim`` at the two crossings gave ratios of 4.00002 and 3.99998. At 4 GHz,
 1.02 V, 125 C with slow transistors and low-end resistors, outside the
 specified range, the second flip-flop still fails.
+
+The c2c's failure at the slow corners had two causes. At ss, 1.08 V and
+-40 C an inverter biased at its own switching point has both devices near
+threshold (3 uA through the 1.5/3 um first inverter), and the limiter gave
+only about 0.5 V peak to peak at 3.5 GHz, with its tails at 0.12 V, which
+could not switch it, so clk_out dropped cycles. A fourth limiter stage or
+more limiter gain needed 1.7 mA to 1.9 mA. Separately, the old c2c's clock
+became regular only 9 ns to 13 ns after enable while the duty bench counts
+from 8 ns, which gave the 54 % to 56 % figures. A push-pull stage now sits
+between the limiter and the coupling capacitor: its PMOS gate is held at a
+bias mirrored from nbias and its NMOS gate at the stage output's mean, each
+through its own coupling capacitor, so both devices carry 200 uA at rest at
+every corner and the stage swings about 0.8 V. The inverters are wider
+(4.5/9 um and 4/8 um), the coupling capacitor 96 fF, and the duty-loop
+resistor 25 kohm, so that the loop settles within the bench's 8 ns. The
+dummy load on prp went with the second coupling path. The c2c then takes
+about 0.23 mA more while running and 16 uA less when squelched.
+
+By ``signoff sim`` of the duty bench (helper runs on a copy of commit
+6718225 with the new c2c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, 0.2 V and 1.0 V
+     - After, 0.2 V and 1.0 V
+   * - typ_1p20V_25C
+     - 52.34 %, 52.32 %
+     - 50.17 %, 50.10 %
+   * - slow_1p08V_m40C
+     - 54.09 %, no figure (3 cycles)
+     - 49.83 %, 51.55 %
+   * - slow_1p08V_110C
+     - 52.36 %, no figure (6 cycles)
+     - 49.15 %, 50.40 %
+   * - fast_1p32V_m40C
+     - 51.49 %, 52.20 %
+     - 51.48 %, 50.83 %
+   * - slow_rcbcs_1p08V_110C (crossing)
+     - 51.07 %, no figure (6 cycles)
+     - 49.78 %, 50.57 %
+   * - fast_rcwcs_1p32V_m40C (crossing)
+     - 54.79 %, 56.02 %
+     - 52.17 %, 53.35 %
+
+In its own smoke bench (0.32 V differential, 0.85 V common mode) the new
+c2c holds 48 % to 52 % from 0.27 GHz to 4.0 GHz at ss, -40 C, and to
+3.7 GHz at ss, 110 C, where it fails at 4.0 GHz. The ring tops out at about
+2.9 GHz there, so the chip is not affected, but the 5.3 GHz of the planned
+span is not reached at the slow corners.
 
 7.7 Supply shift at slow_1p08V_m40C
 ----------------------------------

@@ -158,9 +158,12 @@ describe the first cut where the second cut has replaced a part.
      - breaks duty
      - New c2c: AC-coupled inverter chain whose mean output is held at its
        threshold by a resistive loop, so duty holds by construction; its
-       bias is off while en is low, because it oscillates with no input.
-     - ``duty`` at every corner and 20 samples; ``c2c_smoke`` by hand to
-       5.3 GHz, which it does not reach (design note 7.2, pending).
+       bias is off while en is low, because it oscillates with no input. A
+       push-pull stage biased at every corner drives the chain (design note
+       7.6).
+     - ``duty`` on 20 samples and ``make other-corners``; ``c2c_smoke`` by
+       hand to 5.3 GHz, which it reaches at typical and fast but not at the
+       slow corners (design note 7.6, pending).
    * - L6
      - Benches depended on the whole chip's operating point, and the
        uncrossed-ring fault errored instead of failing.
