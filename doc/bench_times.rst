@@ -154,3 +154,57 @@ of b7ed315. Since fdf02cb the startup stand-in (now ``make other-corners``,
 which also runs the duty bench at the three other corners) and the
 extracted-core tuning rows (``hanvoc_extracted.toml``, four tune runs of
 about 4 minutes each by ``signoff run`` alone) run beside the hanvoc rows.
+
+The clean-clone ``.ci/run`` of commit 79d4619 (half-scale replica, the
+c2c's push-pull stage, benches started longest first) took 14.1 minutes
+(845 s), inside the 30 minutes aimed at. The hanvoc rows took 802 s and the
+planted fault 33 s. ``ring_core.toml`` (about 3.5 minutes),
+``hanvoc_extracted.toml`` (238 s for its four tune runs) and ``make
+other-corners`` (about 5 minutes) had ended within the first five minutes.
+The bench times below come from the run folders' file times in that run.
+Against the run of fdf02cb the tune, duty, startup, current, supply and
+restart runs took 35 % to 60 % less time, and the chip runs about the same.
+The clean-clone run of 6b2312d, before the benches were ordered longest
+first, took 33.7 minutes, past the aim, and its bench times were not
+written down, so how much of the difference is the order and how much the
+machine's load was not measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Sum of run times
+     - Longest run
+   * - chip
+     - 4
+     - 2711 s
+     - 754 s
+   * - tune
+     - 14
+     - 1109 s
+     - 91 s
+   * - duty
+     - 20
+     - 721 s
+     - 49 s
+   * - current
+     - 1
+     - 492 s
+     - 492 s
+   * - supply
+     - 4
+     - 415 s
+     - 112 s
+   * - startup
+     - 10
+     - 393 s
+     - 51 s
+   * - restart
+     - 4
+     - 239 s
+     - 66 s
+   * - replica, powerup
+     - 8
+     - 49 s
+     - 10 s

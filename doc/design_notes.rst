@@ -524,8 +524,8 @@ resistor 25 kohm, so that the loop settles within the bench's 8 ns. The
 dummy load on prp went with the second coupling path. The c2c then takes
 about 0.23 mA more while running and 16 uA less when squelched.
 
-By ``signoff sim`` of the duty bench (helper runs on a copy of commit
-6718225 with the new c2c):
+The duty bench by ``signoff sim``, on a scratch copy of commit 6718225
+before and with the new c2c, gave the figures below.
 
 .. list-table::
    :header-rows: 1

@@ -220,12 +220,14 @@ describe the first cut where the second cut has replaced a part.
      - The mismatch budget did not fit the tuning rows.
      - breaks tune_low
      - Typical ends of 1.55 GHz or less and 4.0 GHz or more.
-     - ``tune`` rows; the 30-seed run is not built (pending).
+     - ``tune`` rows; ``make mismatch`` on commit 17c7cb7 (4.52 % and
+       2.90 %, missed and pending).
    * - R16
      - An opened-load replica turning va cannot meet the mismatch target.
      - breaks current or tune rows
      - The partition of plan section 6.2.
-     - ``current.idd_ma``; the 30-seed run is not built (pending).
+     - ``current.idd_ma``; ``make mismatch`` on commit 17c7cb7 (missed
+       and pending).
    * - R17
      - An open-loop va generator does not copy the ring's M3.
      - breaks supply_shift

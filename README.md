@@ -43,45 +43,43 @@ script from the kit's device generators.
 
 ## 2 Results
 
-The clean-clone `bash .ci/run` of commit fdf02cb (2026-12-24, 31 minutes)
-gave the figures below for `signoff/hanvoc.toml`. That commit had the
-circuit of this one; since then the replica's start-up devices have been
-renamed, the extracted-core tuning rows have moved into a configuration of
-their own, and the pending list has been written from the run. Each figure
-is the worst over the corners run (over the ten or twenty typical mismatch
-samples for a sampled row) and comes from the schematic with the drawn
-core's wire loads. The extracted-core figures come from `signoff run
-signoff/hanvoc_extracted.toml` on the same circuit before commit 33fa5c1.
+The clean-clone `bash .ci/run` of commit 79d4619 (2026-12-24, 14 minutes)
+gave the figures below. Each is the worst over the corners run (over the ten
+or twenty typical mismatch samples for a sampled row). The schematic figures
+come from `signoff/hanvoc.toml`, with the drawn core's wire loads, and the
+extracted figures from `signoff/hanvoc_extracted.toml`, on the ring core
+extracted for capacitance. The startup and duty figures at the other three
+corners come from `make other-corners` in the same run.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| tune_low | at most 2.3 GHz | 1.385 GHz | typ_1p20V_25C, 10 samples | schematic |
-| tune_high | at least 2.8 GHz | 3.132 GHz | typ_1p20V_25C, 10 samples | schematic |
-| swing | at least 300 mV | 318 mV | slow_1p08V_m40C | schematic |
-| tune_low | at most 2.3 GHz | 1.56 GHz, 1.61 GHz; no value at the slow corners | typ, fast | extracted |
-| tune_high | at least 2.8 GHz | 3.70 GHz, 3.88 GHz; the ring holds still at 1.0 V at the slow corners | typ, fast | extracted |
-| startup_time | at most 20 ns | 1.52 ns | typ_1p20V_25C, 10 samples (0.64 ns to 1.30 ns at the other corners, one run each) | schematic |
+| tune_low | at most 2.3 GHz | 1.372 GHz | typ_1p20V_25C, 10 samples (1.547 GHz at slow_1p08V_m40C) | schematic |
+| tune_high | at least 2.8 GHz | 3.150 GHz | typ_1p20V_25C, 10 samples (2.939 GHz at slow_1p08V_110C) | schematic |
+| swing | at least 300 mV | 330 mV | slow_1p08V_m40C | schematic |
+| tune_low | at most 2.3 GHz | 1.56 GHz, 1.61 GHz; no value at the slow corners (missed) | typ, fast | extracted |
+| tune_high | at least 2.8 GHz | 3.69 GHz, 3.87 GHz; the ring holds still at 1.0 V at the slow corners (missed) | typ, fast | extracted |
+| swing | at least 300 mV | 638 mV, 624 mV; no value at the slow corners (missed) | typ, fast | extracted |
+| startup_time | at most 20 ns | 1.13 ns | typ_1p20V_25C, 10 samples (0.64 ns to 1.30 ns at the other corners) | schematic |
 | startup_mode | 1 | 1 | every corner | schematic |
-| supply_shift | at most 8 % | 14.35 % (missed); 6.53 % at typical | slow_1p08V_m40C | schematic |
-| duty | 45 % to 55 % | 53.0 % | typ_1p20V_25C, 20 samples | schematic |
-| current | at most 14 mA | 12.05 mA | typ_1p20V_25C | schematic |
-| code | at most 1 count | 0.54 counts | typ_1p20V_25C | schematic and logic |
-| main_typical | 2.3 GHz to 2.8 GHz | 2.446 GHz | typ_1p20V_25C | schematic |
-| main_corners | 3.99 to 4.01 | 4.000 | every corner | schematic |
-| replica_stability | at least 45 deg | no value at slow_1p08V_m40C (missed) | slow_1p08V_m40C | schematic |
-| replica_cm_stability | at least 45 deg | 62.7 deg | fast_1p32V_m40C | schematic |
+| supply_shift | at most 8 % | 15.07 % (missed); 6.56 % at typical | slow_1p08V_m40C | schematic |
+| duty | 45 % to 55 % | 49.35 % to 50.61 % | typ_1p20V_25C, 20 samples (49.1 % to 51.6 % at the other corners) | schematic |
+| current | at most 14 mA | 13.07 mA | typ_1p20V_25C | schematic |
+| code | at most 1 count | 0.56 counts | typ_1p20V_25C | schematic and logic |
+| main_typical | 2.3 GHz to 2.8 GHz | 2.444 GHz | typ_1p20V_25C | schematic |
+| main_corners | 3.99 to 4.01 | 4.0000 to 4.0001 | every corner | schematic |
+| replica_stability | at least 45 deg | no value at slow_1p08V_m40C (missed); 93 deg to 126 deg elsewhere | every corner | schematic |
+| replica_cm_stability | at least 45 deg | 62.6 deg | fast_1p32V_m40C | schematic |
 
-The project's own rows gave: powerup_settles 1.19 mV, powerup_servo 0.55
+The project's own rows gave: powerup_settles 1.17 mV, powerup_servo 0.55
 mV, vb2_headroom 0.132 V, m1_headroom 0.208 V, tail_headroom 0.209 V,
-opened_m2_on 4.9 uA, servo_stability 62.9 deg, restart_mode 1 and
-restart_stop 0.42 mV, all met; bias_loop_crossings 2 and i2_supply 9.1 %
+opened_m2_on 9.2 uA, servo_stability 62.8 deg, restart_mode 1 and
+restart_stop 0.42 mV, all met; bias_loop_crossings 2 and i2_supply 8.6 %
 were missed. The model, logic and flow rows have no bench yet. The planted
-fault `ring_uncrossed` was caught by startup_mode. In the same run `signoff/ring_core.toml` passed DRC, LVS (94 devices),
-extraction (999 fF of wiring), its three rows on the core alone at fixed
-typical bias (2.98 GHz, 491 mV, 44.5 deg between stages) and the planted
-layout fault `layout_uncrossed`, caught by the core_mode row at 359 deg. It
-ended SIGNOFF FAIL only on the whole-circuit tuning rows that commit had put
-there, which are now in `signoff/hanvoc_extracted.toml`.
+fault `ring_uncrossed` was caught. In the same run `signoff/ring_core.toml`
+passed DRC, LVS, extraction (999 fF of wiring), its three rows on the core
+alone at fixed typical bias (2.98 GHz, 491 mV, 44.5 deg between stages) and
+the planted layout fault `layout_uncrossed`. Every miss stands on
+`signoff/pending` with its reason.
 
 ## 3 Set-up
 
