@@ -10,9 +10,10 @@ from it) and its table to ``build/sweeps/mismatch.txt`` or
 ``build/sweeps/crossings.txt``, and fails when a figure is missing or out of
 its limit. ``SWEEPS_JOBS`` (default 2) sets how many ngspice runs go at once.
 
-The full sweeps were run once on commit 33fa5c1 (sections 1.2 and 2.1),
-both at ``SWEEPS_JOBS=3`` and side by side, and the mismatch sweep again on
-commit 17c7cb7 with the half-scale replica (section 1.1). The small trials of the targets
+The full sweeps were run once on commit 33fa5c1 (sections 1.2 and 2.2),
+both at ``SWEEPS_JOBS=3`` and side by side, the mismatch sweep again on
+commit 17c7cb7 with the half-scale replica (section 1.1), and the crossings
+again on commit 011a485 with the mended c2c and divider (section 2.1). The small trials of the targets
 on an earlier circuit are kept below them and are not a record of this
 circuit.
 
@@ -168,7 +169,47 @@ one corner takes about 5 min without chip and 10 to 14 min more with it, so
 the 24 runs take roughly 45 min at ``SWEEPS_JOBS=2``. supply and restart
 have rows in the configuration and can be added to ``CROSSING_BENCHES``.
 
-2.1 Record on commit 33fa5c1
+2.1 Record on commit 011a485
+----------------------------
+
+Run 2026-12-24 08:11 UTC on a clean clone of commit 011a485 (half-scale
+replica, the c2c's push-pull stage and the divider's wider hold pair), in
+about 9 minutes::
+
+    make crossings SWEEPS_JOBS=6
+
+The target failed (exit 2): 4 of 68 figures missed or gave no value, all of
+them in the bias loops.
+
+==================== ============ =============== =============== ===================== =====================
+row                  limit        slow_1p08V_m40C fast_1p08V_110C slow_rcbcs_1p08V_110C fast_rcwcs_1p32V_m40C
+==================== ============ =============== =============== ===================== =====================
+tune_low             <= 2.3 GHz   1.547           1.332           1.183                 1.4
+tune_high            >= 2.8 GHz   3.584           3.058           2.85                  3.412
+swing                >= 300 mV    329.9           579.8           437.9                 875.2
+startup_time         <= 20 ns     0.6364          1.515           1.335                 0.9492
+startup_mode         >= 1         1               1               1                     1
+duty                 45 to 55 %   51.56           50.88           50.58                 53.28
+main_corners         3.99 to 4.01 4               4               4                     4
+replica_stability    >= 45 deg    no value        101.6           104.8                 94.01
+replica_cm_stability >= 45 deg    63.62           70.88           73.49                 62.97
+powerup_settles      <= 50 mV     1.175           0.8685          1.089                 0.704
+powerup_servo        <= 5 mV      0.0022          0.254           0.4237                0.0372
+vb2_headroom         >= 0.1 V     0.1422          0.1576          0.09654 MISSED        0.259
+m1_headroom          >= 0.2 V     0.2079          0.3895          0.323                 0.4518
+tail_headroom        >= 0.18 V    0.2094          0.2031          0.1846                0.2588
+opened_m2_on         >= 1 uA      9.224           16.14           13.07                 10.53
+servo_stability      >= 45 deg    70.61           55.49           56.9                  71.09
+bias_loop_crossings  <= 0         2 MISSED        0               1 MISSED              0
+==================== ============ =============== =============== ===================== =====================
+
+The c2c and the divider, which missed in the record below, meet their rows
+at every crossing (design note 7.6). replica_stability has no value at
+slow_1p08V_m40C because the swing loop's gain stays below 1 there, as in
+CI (design note 7.3), and vb2_headroom at slow_rcbcs_1p08V_110C is not
+mended. Both stand in ``signoff/pending``.
+
+2.2 Record on commit 33fa5c1
 ----------------------------
 
 Run 2026-12-24 03:07 UTC, commit 33fa5c1 with no file under ``spice``,
@@ -201,8 +242,9 @@ servo_stability      >= 45 deg    70.78           55.6            56.97         
 bias_loop_crossings  <= 0         2 MISSED        0               1 MISSED              0
 ==================== ============ =============== =============== ===================== =====================
 
-The blocks that stop working or miss a row at a crossing are listed below;
-none is mended yet, and each stands in ``signoff/pending``.
+The blocks that stopped working or missed a row at a crossing in that run
+are listed below. The c2c and the divider were mended afterwards (section
+2.1).
 
 - The c2c (duty): at slow_1p08V_m40C and slow_rcbcs_1p08V_110C it gives 3
   and 6 clock cycles in the 12 ns measured at a tuning input of 1.0 V (ring
@@ -214,7 +256,7 @@ none is mended yet, and each stands in ``signoff/pending``.
 - vb2_headroom at slow_rcbcs_1p08V_110C (0.097 V) and the swing loop
   without gain (bias_loop_crossings, replica_stability) as at the CI corners.
 
-2.2 Trial of the target, replica at slow_rcbcs_1p08V_110C (not the record)
+2.3 Trial of the target, replica at slow_rcbcs_1p08V_110C (not the record)
 --------------------------------------------------------------------------
 
 Run 2026-12-24 01:02 UTC on commit d575321 with the uncommitted edits above,
