@@ -5,7 +5,7 @@
 
 * The gate of M1 is a port: the ring ties it to x, the replica's opened loads
 * take it from the closed load. y is a port for the va servo's averaging. Parameter s scales the load by its finger count
-* (ring 1, replica 0.25), so that the replica keeps the ring's finger widths.
+* (ring 1, replica 0.5), so that the replica keeps the ring's finger widths.
 
 .subckt casfai out x gate y va vb2 vbx vdd vss s=1
 .param nf={4*s}
