@@ -208,3 +208,8 @@ machine's load was not measured.
      - 8
      - 49 s
      - 10 s
+
+The clean-clone ``.ci/run`` of commit bae454b (the same circuit and benches
+as 79d4619, with the pending list of that run) took 21.3 minutes (1276 s),
+the hanvoc rows 1223 s of it, and gave the same figures. Its bench times
+were not read.
