@@ -92,13 +92,19 @@ echo "div_ratio = $&div_ratio"
 let vclk = v(clk_div)
 let thigh = 0
 let tfrom = tout1 - 1p
-let k = 0
-while k < 10
+let cycle = 0
+while cycle < 10
+  let tup   = 0
+  let tdown = 0
   meas tran tup   when vclk=$&vmid rise=1 from=$&tfrom
   meas tran tdown when vclk=$&vmid fall=1 from=$&tup
+  if tdown <= tup
+    echo "duty_pct: incomplete cycle"
+    quit 1
+  end
   let thigh = thigh + tdown - tup
   let tfrom = tdown
-  let k = k + 1
+  let cycle = cycle + 1
 end
 let duty_pct = 100 * thigh / (tout2 - tout1)
 echo "duty_pct = $&duty_pct"
@@ -109,6 +115,10 @@ meas tran idd  avg i(vsup) from=$&tout1 to=$&tout2
 meas tran idiv avg i(vdiv) from=$&tout1 to=$&tout2
 if idd = 0
   echo "idd_div_ma: no supply current measured"
+  quit 1
+end
+if idiv = 0
+  echo "idd_div4_ma: no divider supply current measured"
   quit 1
 end
 let idd_div4_ma = -1000 * idiv
