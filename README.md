@@ -49,8 +49,9 @@ or twenty typical mismatch samples for a sampled row). The schematic figures
 come from `signoff/hanvoc.toml`, with the drawn core's wire loads, and the
 extracted figures from `signoff/hanvoc_extracted.toml`, on the ring core
 extracted for capacitance. The startup and duty figures at the other three
-corners come from `make other-corners` in the same run. The clean-clone run of commit bae454b,
-with the same circuit and benches, gave the same figures in 21 minutes.
+corners come from `make other-corners` in the same run. The clean-clone
+run of commit bae454b, with the same circuit and benches, gave the same
+figures in 21 minutes.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
