@@ -6,15 +6,18 @@
 
 .options num_threads=1 method=gear reltol=1e-4
 
-* Each run starts from power-up with no operating point: supply and ibias
-* ramp from 0 V with en low, and the ring is enabled once the vref filter and
-* the bias loops have settled.
-.param tramp=20n
-.param tenable=20u
+* Hold phase and ring phase. Each run starts from the operating point with en
+* low, the held ring with its bias settled (the powerup bench shows that a
+* supply ramp from 0 V reaches it), and en rises at tenable. The maximum step
+* is tmax, a hundredth of the period at 5 GHz, the top of the ring span: at
+* about 9 points a period the integrator damps the ring.
+.param tenable=0.2n
+.param tmax=2p
 .csparam tenable={tenable}
+.csparam tmax={tmax}
 
-vdd   vdd    0   pwl(0 0 {tramp} {vdd})
-iref  vdd    ibias pwl(0 0 {tramp} 50u)
+vdd   vdd    0   {vdd}
+iref  vdd    ibias 50u
 vtun  vtsrc  0   0.2
 rtun  vtsrc  vtune 50
 ven   ensrc  0   pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
@@ -27,56 +30,44 @@ xdut  vtune ibias en test_en clk_out clk_div vdd 0 hanvoc
 cload clk_out 0 50f
 cdiv  clk_div 0 10f
 
+.include $ROOT/benches/held_bias.inc
+
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
 
-* Steps up to 50 ns while the ring is held; truncation error sets the step
-* once it runs. Figures are taken from 12 ns after enable.
+* Figures are taken from 6 ns after enable, over at least ten periods.
 .control
 set wr_singlescale
 set wr_vecnames
 save xdut.p4 xdut.n4 xdut.ysum xdut.yref xdut.xrep.oc xdut.xrep.vcm
-let tstop = tenable + 24n
-let tsave = tenable - 10n
+let tstop = tenable + 16n
 
-* low end
-alter vtun dc = 0.2
-tran 2p $&tstop $&tsave 50n uic
+let pass = 0
+foreach vt 0.2 1.0
+  alter vtun dc = $vt
+  if pass = 0
+    set end = low
+  else
+    set end = high
+  end
+  let pass = pass + 1
+  tran $&tmax $&tstop 0 $&tmax
 
-* bias settled at enable
-meas tran ysum_at find v(xdut.ysum)     at=$&tenable
-meas tran yref_at find v(xdut.yref)     at=$&tenable
-meas tran oc_at   find v(xdut.xrep.oc)  at=$&tenable
-meas tran vcm_at  find v(xdut.xrep.vcm) at=$&tenable
-let servo_error_mv = abs(ysum_at - yref_at) * 1e3
-let cm_error_mv    = abs(oc_at - vcm_at) * 1e3
-echo "tune at the low end: servo error $&servo_error_mv mV, common-mode error $&cm_error_mv mV at enable"
-
-let p4 = v(xdut.p4)
-let n4 = v(xdut.n4)
-let settle = time * 0 + tenable + 12n
-set dump = tune_{low}.dat
-wrdata $dump p4 n4 settle
-
-* high end
-alter vtun dc = 1.0
-tran 2p $&tstop $&tsave 50n uic
-
-* bias settled at enable
-meas tran ysum_at find v(xdut.ysum)     at=$&tenable
-meas tran yref_at find v(xdut.yref)     at=$&tenable
-meas tran oc_at   find v(xdut.xrep.oc)  at=$&tenable
-meas tran vcm_at  find v(xdut.xrep.vcm) at=$&tenable
-let servo_error_mv = abs(ysum_at - yref_at) * 1e3
-let cm_error_mv    = abs(oc_at - vcm_at) * 1e3
-echo "tune at the high end: servo error $&servo_error_mv mV, common-mode error $&cm_error_mv mV at enable"
-
-let p4 = v(xdut.p4)
-let n4 = v(xdut.n4)
-let settle = time * 0 + tenable + 12n
-set dump = tune_{high}.dat
-wrdata $dump p4 n4 settle
+  * bias settled at enable, or no waveform
+  let servo_error_mv = abs(v(xdut.ysum)[0] - v(xdut.yref)[0]) * 1e3
+  let cm_error_mv    = abs(v(xdut.xrep.oc)[0] - v(xdut.xrep.vcm)[0]) * 1e3
+  echo "tune at vtune $vt: servo error $&servo_error_mv mV, common-mode error $&cm_error_mv mV at enable"
+  if servo_error_mv > 5 | cm_error_mv > 50
+    echo "tune at vtune $vt: the bias loops are not settled at enable, no waveform written"
+  else
+    let p4 = v(xdut.p4)
+    let n4 = v(xdut.n4)
+    let settle = time * 0 + tenable + 6n
+    set dump = tune_{$end}.dat
+    wrdata $dump p4 n4 settle
+  end
+end
 .endc
 
 .end
