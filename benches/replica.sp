@@ -18,7 +18,15 @@ xbias ibias nbias pbias vref vdd 0 bias
 xv2i  vtune vref nbias pbias yref ix vdd 0 v2i
 xsrv  ysum yref ix va_amp va vbx pbias vdd 0 va_servo
 xrep  tailg tl_amp tl_in va vb2_amp vb2 vbx nbias pbias vdd 0 replica
-xcore en tailg va vb2 vbx ysum p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 ring_core
+xcore en tailg va vb2 vbx ysum p1 n1 p2 n2 p3 n3 p4 n4 vdd vsscore ring_core
+
+* The ring's tail current is its ground current less what its eight y sinks
+* carry: device probes do not reach the extracted core. vcore reads the
+* ground current, and a copy of the y sink at the mean y voltage gives its
+* resistance at this corner.
+vcore vsscore 0   0
+vcal  ycal    0   0.2
+xrcal ycal    0   0 rppd w=2u l=3u b=0
 
 * loop probes, voltage and current injection for each loop
 vpt   tl_amp  tl_in dc 0 ac 0
@@ -49,6 +57,9 @@ let crossings_missing = 0
 let vb2_worst = 10
 let vsd1_worst = 10
 let tail_worst = 10
+let m1_margin_worst = 10
+let tail_margin_worst = 10
+let tail_dev_worst = 0
 let cm_dev_worst = 0
 let i2_ratio_floor = -1
 let i2_open_floor = -1
@@ -56,28 +67,62 @@ let pass = 0
 
 foreach vt 0.2 1.0
   alter vtun dc = $vt
+
+  * Ring tail current per stage, at the balanced point with en high, where
+  * every stage carries the same current (held, stage 1's hold pair lifts its
+  * tail drain and current). The ring's ground current less its y sinks.
+  op
+  let vdd_now = v(vdd)
+  alter ven dc = $&vdd_now
+  op
+  let ymean = v(xcore.x1.yp) + v(xcore.x1.yn) + v(xcore.x2.yp) + v(xcore.x2.yn)
+  let ymean = (ymean + v(xcore.x3.yp) + v(xcore.x3.yn) + v(xcore.x4.yp) + v(xcore.x4.yn)) / 8
+  alter vcal dc = $&ymean
+  op
+  let ymean = v(xcore.x1.yp) + v(xcore.x1.yn) + v(xcore.x2.yp) + v(xcore.x2.yn)
+  let ymean = (ymean + v(xcore.x3.yp) + v(xcore.x3.yn) + v(xcore.x4.yp) + v(xcore.x4.yn)) / 8
+  let ry = v(ycal) / (-i(vcal))
+  let iring = (i(vcore) - 8 * ymean / ry) / 4
+  let iset = 4 * @n.xrep.xsc.nsg13_lv_nmos[ids]
+  let tail_dev = abs(iring - iset) / iset * 100
+  echo "replica at vtune $vt: I_tail $&iset A set, $&iring A in a ring stage ($&tail_dev %), en high"
+  if tail_dev > tail_dev_worst
+    let tail_dev_worst = tail_dev
+  end
+  alter ven dc = 0
   op
 
-  * Headroom at the balanced point of stage 2. Device currents come from
-  * the replica, whose closed load carries I_tail/4 in its sink and half
-  * of a ring load's I2, so that the figures keep their names on the drawn
-  * core's extraction, whose devices are renumbered.
+  * Headroom at the balanced point of stage 2, against the saturation
+  * voltages of the replica's copies: its closed load's M1 runs at a ring M1's
+  * current density and its sinks share the ring tails' gate and drain
+  * voltage. The replica's closed load carries I_tail/4 in its sink and half
+  * of a ring load's I2.
   let vsd1 = v(vdd) - v(p2)
   let tail_v = v(xcore.x2.tail)
   let vb2_now = v(vb2)
+  let m1_margin = vsd1 - @n.xrep.xlc.xm1.nsg13_lv_pmos[vdss]
+  let tail_margin = tail_v - @n.xrep.xsc.nsg13_lv_nmos[vdss]
   let itail = 4 * @n.xrep.xsc.nsg13_lv_nmos[ids]
   let i2 = 2 * abs(@n.xrep.xlc.xm2.nsg13_lv_pmos[ids])
   let i2_heavy = abs(@n.xrep.xlh.xm2.nsg13_lv_pmos[ids])
   let i2_light = abs(@n.xrep.xll.xm2.nsg13_lv_pmos[ids])
   let ratio = i2 / itail
   let cm_dev = abs(v(xrep.oc) - v(xrep.vcm))
+
   echo "replica at vtune $vt: M1 source-drain $&vsd1 V, tail drain $&tail_v V, vb2 $&vb2_now V"
+  echo "replica at vtune $vt: M1 saturation margin $&m1_margin V, tail saturation margin $&tail_margin V"
   echo "replica at vtune $vt: I_tail $&itail A, ring I2 $&i2 A, I2/I_tail $&ratio, opened M2 $&i2_heavy A and $&i2_light A"
   if vsd1 < vsd1_worst
     let vsd1_worst = vsd1
   end
   if tail_v < tail_worst
     let tail_worst = tail_v
+  end
+  if m1_margin < m1_margin_worst
+    let m1_margin_worst = m1_margin
+  end
+  if tail_margin < tail_margin_worst
+    let tail_margin_worst = tail_margin
   end
   if vb2_now < vb2_worst
     let vb2_worst = vb2_now
@@ -204,6 +249,9 @@ echo "crossings_missing = $&crossings_missing"
 echo "vb2_min_v = $&vb2_worst"
 echo "m1_vsd_min_v = $&vsd1_worst"
 echo "tail_min_v = $&tail_worst"
+echo "m1_sat_margin_v = $&m1_margin_worst"
+echo "tail_sat_margin_v = $&tail_margin_worst"
+echo "tail_match_pct = $&tail_dev_worst"
 echo "cm_error_mv = $&cm_error_mv"
 echo "i2_over_itail_floor = $&i2_ratio_floor"
 echo "i2_open_ua = $&i2_open_ua"

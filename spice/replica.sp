@@ -13,20 +13,32 @@
 * Replica loads, half scale, sinks copy the ring tail
 * ------------------------------------------------------------------------------
 
+* Each load sits on a copy of the ring's pair device, gate at the common mode,
+* and of its run switch, at the ring's current density, so that each sink's
+* drain sits where a ring tail's does. With the sinks' drains on the load
+* outputs (0.87 V against the ring tails' 0.21 V at slow_1p08V_m40C) the ring
+* carried 0.744 mA where the replica set 0.968 mA.
+
 * closed load at I_tail/2 (16 of the ring tail's 64 fingers). Half scale
 * rather than a quarter: in one of 30 mismatch seeds the quarter-scale
 * replica set the tail so low that the ring held still at the floor.
 XLC oc xc xc yc va vb2 vbx vdd vss casfai s=0.5
-XSC oc tailg vss vss sg13_lv_nmos w=16u l=0.5u ng=16 as=3.2p ad=3.2p ps=23.4u pd=23.4u
+XPC oc  oc  pc  vss sg13_lv_nmos w=16u l=0.13u ng=2 as=3.64p ad=3.64p ps=20.9u pd=20.9u
+XWC pc  vdd wc  vss sg13_lv_nmos w=8u  l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XSC wc tailg vss vss sg13_lv_nmos w=16u l=0.5u ng=16 as=3.2p ad=3.2p ps=23.4u pd=23.4u
 
 * opened loads at 9 I_tail/16 and 7 I_tail/16, M1 gate held at xc, so each
 * M2 carries I2 -+ I_tail/16 and their outputs differ by I_tail/8 times R_hf.
 * At 5/8 and 3/8 the heavier load's M2 cut off at the floor of the tuning
 * range and the loops fell into a relaxation cycle.
 XLH oh xh xc yh va vb2 vbx vdd vss casfai s=0.5
-XSH oh tailg vss vss sg13_lv_nmos w=18u l=0.5u ng=18 as=3.6p ad=3.6p ps=26.3u pd=26.3u
+XPH oh  oc  ph  vss sg13_lv_nmos w=18u l=0.13u ng=2 as=4.1p ad=4.1p ps=23.3u pd=23.3u
+XWH ph  vdd wh  vss sg13_lv_nmos w=9u  l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XSH wh tailg vss vss sg13_lv_nmos w=18u l=0.5u ng=18 as=3.6p ad=3.6p ps=26.3u pd=26.3u
 XLL ol xl xc yl va vb2 vbx vdd vss casfai s=0.5
-XSL ol tailg vss vss sg13_lv_nmos w=14u l=0.5u ng=14 as=2.8p ad=2.8p ps=20.5u pd=20.5u
+XPL ol  oc  pl  vss sg13_lv_nmos w=14u l=0.13u ng=2 as=3.19p ad=3.19p ps=18.5u pd=18.5u
+XWL pl  vdd wl  vss sg13_lv_nmos w=7u  l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XSL wl tailg vss vss sg13_lv_nmos w=14u l=0.5u ng=14 as=2.8p ad=2.8p ps=20.5u pd=20.5u
 
 * ------------------------------------------------------------------------------
 * Swing reference, ground-referenced near the output level
@@ -120,6 +132,12 @@ XUH tl_amp sn vdd vdd sg13_lv_pmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 
 * wire estimates
 cw_oc  oc  vss 3f
+cw_pc  pc  vss 2f
+cw_ph  ph  vss 2f
+cw_pl  pl  vss 2f
+cw_wc  wc  vss 2f
+cw_wh  wh  vss 2f
+cw_wl  wl  vss 2f
 cw_oh  oh  vss 3f
 cw_ol  ol  vss 3f
 cw_xc  xc  vss 3f
