@@ -14,8 +14,9 @@ XMB outp inn src vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u 
 * side of the pair: about 25 ohm, 20 mV at the 0.8 mA ceiling.
 XMS src run tail vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
 
-* tail, 1u fingers like the itail diode
-XMT tail tailg vss vss sg13_lv_nmos w=64u l=0.5u ng=64 as=12.3p ad=12.3p ps=89.6u pd=89.6u
+* tail, 1u fingers like the itail diode; 128 of them for 0.11 V of Vdsat
+* at slow_1p08V_m40C, where 64 left the stack 0.04 V short
+XMT tail tailg vss vss sg13_lv_nmos w=128u l=0.5u ng=128 as=24.6p ad=24.6p ps=179.2u pd=179.2u
 
 * hold pair: while run is low it carries the tail current to the two outputs
 * in equal halves, whatever the inputs, so the loads keep their current and

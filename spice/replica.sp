@@ -19,13 +19,13 @@
 * outputs (0.87 V against the ring tails' 0.21 V at slow_1p08V_m40C) the ring
 * carried 0.744 mA where the replica set 0.968 mA.
 
-* closed load at I_tail/2 (16 of the ring tail's 64 fingers). Half scale
+* closed load at I_tail/2 (32 of the ring tail's 128 fingers). Half scale
 * rather than a quarter: in one of 30 mismatch seeds the quarter-scale
 * replica set the tail so low that the ring held still at the floor.
 XLC oc xc xc yc va vb2 vbx vdd vss casfai s=0.5
 XPC oc  oc  pc  vss sg13_lv_nmos w=16u l=0.13u ng=2 as=3.64p ad=3.64p ps=20.9u pd=20.9u
 XWC pc  vdd wc  vss sg13_lv_nmos w=8u  l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XSC wc tailg vss vss sg13_lv_nmos w=16u l=0.5u ng=16 as=3.2p ad=3.2p ps=23.4u pd=23.4u
+XSC wc tailg vss vss sg13_lv_nmos w=32u l=0.5u ng=32 as=6.4p ad=6.4p ps=46.8u pd=46.8u
 
 * opened loads at 9 I_tail/16 and 7 I_tail/16, M1 gate held at xc, so each
 * M2 carries I2 -+ I_tail/16 and their outputs differ by I_tail/8 times R_hf.
@@ -34,11 +34,11 @@ XSC wc tailg vss vss sg13_lv_nmos w=16u l=0.5u ng=16 as=3.2p ad=3.2p ps=23.4u pd
 XLH oh xh xc yh va vb2 vbx vdd vss casfai s=0.5
 XPH oh  oc  ph  vss sg13_lv_nmos w=18u l=0.13u ng=2 as=4.1p ad=4.1p ps=23.3u pd=23.3u
 XWH ph  vdd wh  vss sg13_lv_nmos w=9u  l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XSH wh tailg vss vss sg13_lv_nmos w=18u l=0.5u ng=18 as=3.6p ad=3.6p ps=26.3u pd=26.3u
+XSH wh tailg vss vss sg13_lv_nmos w=36u l=0.5u ng=36 as=7.2p ad=7.2p ps=52.6u pd=52.6u
 XLL ol xl xc yl va vb2 vbx vdd vss casfai s=0.5
 XPL ol  oc  pl  vss sg13_lv_nmos w=14u l=0.13u ng=2 as=3.19p ad=3.19p ps=18.5u pd=18.5u
 XWL pl  vdd wl  vss sg13_lv_nmos w=7u  l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XSL wl tailg vss vss sg13_lv_nmos w=14u l=0.5u ng=14 as=2.8p ad=2.8p ps=20.5u pd=20.5u
+XSL wl tailg vss vss sg13_lv_nmos w=28u l=0.5u ng=28 as=5.6p ad=5.6p ps=41u pd=41u
 
 * ------------------------------------------------------------------------------
 * Swing reference, ground-referenced near the output level
@@ -77,7 +77,7 @@ XCT tl_amp vdd cap_cmim w=45u l=45u
 * stopped there.
 XTL tlim  pbias vdd vdd sg13_lv_pmos w=44u l=1u ng=4 as=10.0p ad=7.9p ps=56.8u pd=45.8u
 XT2 tailg tl_in tlim vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=13.1p ad=12.2p ps=77.3u pd=71.2u
-XTD tailg tailg vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u pd=12.3u
+XTD tailg tailg vss vss sg13_lv_nmos w=16u l=0.5u ng=16 as=3.34p ad=3.34p ps=24.6u pd=24.6u
 
 * ------------------------------------------------------------------------------
 * Common-mode reference: a pair device above a fixed tail drain
@@ -88,7 +88,7 @@ XTD tailg tailg vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.67p ad=1.67p ps=12.3u
 * NMOS corner and the tuning current, and not the supply. At 4 kohm the common
 * mode sat 0.2 V under VDD at slow_1p08V_m40C, M1 ran out of headroom and
 * the ring stopped at the top of the tuning range.
-XQS qd   tailg vss  vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.53p ad=0.38p ps=3.73u pd=2.63u
+XQS qd   tailg vss  vss sg13_lv_nmos w=4u l=0.5u ng=4 as=0.91p ad=0.76p ps=6.1u pd=5.3u
 XQD qd   qd    vdd  vdd sg13_lv_pmos w=2u l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XQM vcm  qd    vdd  vdd sg13_lv_pmos w=2u l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XQP vcm  vcm   vts  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

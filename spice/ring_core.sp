@@ -50,7 +50,7 @@ XD2P d2 d1 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XD3N d3 d2 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XD3P d3 d2 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-XKS kick tailg vss vss sg13_lv_nmos w=32u l=0.5u ng=32 as=6.23p ad=6.23p ps=45.5u pd=45.5u
+XKS kick tailg vss vss sg13_lv_nmos w=64u l=0.5u ng=64 as=12.3p ad=12.3p ps=89.6u pd=89.6u
 XKA kicka d3 kick vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XKR p1 en kicka vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
