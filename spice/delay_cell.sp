@@ -10,9 +10,10 @@ XMA outn inp src vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u 
 XMB outp inn src vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
 
 * run switch between the pair and its tail: with run low the pair has no
-* current path, so the stage has no gain whatever its inputs do. Sized like one
-* side of the pair: about 25 ohm, 20 mV at the 0.8 mA ceiling.
-XMS src run tail vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.28p ad=7.28p ps=41.8u pd=41.8u
+* current path, so the stage has no gain whatever its inputs do. Twice one
+* side of the pair: about 12 ohm, 12 mV at 1 mA, headroom the tail needs at
+* slow_1p08V_m40C.
+XMS src run tail vss sg13_lv_nmos w=64u l=0.13u ng=8 as=13.6p ad=13.6p ps=83.4u pd=83.4u
 
 * tail, 1u fingers like the itail diode; 128 of them for 0.11 V of Vdsat
 * at slow_1p08V_m40C, where 64 left the stack 0.04 V short

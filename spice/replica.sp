@@ -24,7 +24,7 @@
 * replica set the tail so low that the ring held still at the floor.
 XLC oc xc xc yc va vb2 vbx vdd vss casfai s=0.5
 XPC oc  oc  pc  vss sg13_lv_nmos w=16u l=0.13u ng=2 as=3.64p ad=3.64p ps=20.9u pd=20.9u
-XWC pc  vdd wc  vss sg13_lv_nmos w=8u  l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XWC pc  vdd wc  vss sg13_lv_nmos w=16u l=0.13u ng=2 as=3.64p ad=3.64p ps=20.9u pd=20.9u
 XSC wc tailg vss vss sg13_lv_nmos w=32u l=0.5u ng=32 as=6.4p ad=6.4p ps=46.8u pd=46.8u
 
 * opened loads at 9 I_tail/16 and 7 I_tail/16, M1 gate held at xc, so each
@@ -33,11 +33,11 @@ XSC wc tailg vss vss sg13_lv_nmos w=32u l=0.5u ng=32 as=6.4p ad=6.4p ps=46.8u pd
 * range and the loops fell into a relaxation cycle.
 XLH oh xh xc yh va vb2 vbx vdd vss casfai s=0.5
 XPH oh  oc  ph  vss sg13_lv_nmos w=18u l=0.13u ng=2 as=4.1p ad=4.1p ps=23.3u pd=23.3u
-XWH ph  vdd wh  vss sg13_lv_nmos w=9u  l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XWH ph  vdd wh  vss sg13_lv_nmos w=18u l=0.13u ng=2 as=4.1p ad=4.1p ps=23.3u pd=23.3u
 XSH wh tailg vss vss sg13_lv_nmos w=36u l=0.5u ng=36 as=7.2p ad=7.2p ps=52.6u pd=52.6u
 XLL ol xl xc yl va vb2 vbx vdd vss casfai s=0.5
 XPL ol  oc  pl  vss sg13_lv_nmos w=14u l=0.13u ng=2 as=3.19p ad=3.19p ps=18.5u pd=18.5u
-XWL pl  vdd wl  vss sg13_lv_nmos w=7u  l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XWL pl  vdd wl  vss sg13_lv_nmos w=14u l=0.13u ng=2 as=3.19p ad=3.19p ps=18.5u pd=18.5u
 XSL wl tailg vss vss sg13_lv_nmos w=28u l=0.5u ng=28 as=5.6p ad=5.6p ps=41u pd=41u
 
 * ------------------------------------------------------------------------------
