@@ -11,10 +11,15 @@
 .param nf={4*s}
 .param ja={0.34u+(nf-1)/2*0.38u}
 .param jp={(nf-1)/2+1}
+.param nf1={6*s}
+.param ja1={0.34u+(nf1-1)/2*0.38u}
+.param jp1={(nf1-1)/2+1}
 
-* main device, l=0.2u for output resistance at 0.24 V of drain headroom
-XM1 out gate vdd vdd sg13_lv_pmos w={10u*nf} l=0.2u ng={nf}
-+ as={10u*ja} ad={10u*ja} ps={2*(10u*jp+ja)} pd={2*(10u*jp+ja)}
+* main device, l=0.2u for output resistance at 0.24 V of drain headroom; six
+* fingers, because with four its Vdsat at slow_1p08V_m40C (0.25 V) took more
+* than the stack leaves it
+XM1 out gate vdd vdd sg13_lv_pmos w={10u*nf1} l=0.2u ng={nf1}
++ as={10u*ja1} ad={10u*ja1} ps={2*(10u*jp1+ja1)} pd={2*(10u*jp1+ja1)}
 
 * sense device in its own n-well tied to its source: with the body at vdd
 * its threshold rose so far that vb2 could not hold a ground-referenced
