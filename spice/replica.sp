@@ -76,24 +76,21 @@ XCT tl_amp vdd cap_cmim w=45u l=45u
 * corners reach the cap at the top of the tuning range; at 1.2 mA the ring
 * stopped there.
 XTL tlim  pbias vdd vdd sg13_lv_pmos w=44u l=1u ng=4 as=10.0p ad=7.9p ps=56.8u pd=45.8u
-XT2 tailg tl_in tlim vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=13.1p ad=12.2p ps=77.3u pd=71.2u
+XT2 tailg tl_in tlim vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=25.3p ad=24.4p ps=148.6u pd=142.4u
 XTD tailg tailg vss vss sg13_lv_nmos w=16u l=0.5u ng=16 as=3.34p ad=3.34p ps=24.6u pd=24.6u
 
 * ------------------------------------------------------------------------------
-* Common-mode reference: a pair device above a fixed tail drain
+* Common-mode reference: VDD less the headroom that M1 needs
 * ------------------------------------------------------------------------------
 
-* A 2 um copy of the 32 um pair device at I_tail/32, the pair's density, with
-* its source at vts, 50 uA from pbias through 3.2 kohm. vcm then tracks the
-* NMOS corner and the tuning current, and not the supply. At 4 kohm the common
-* mode sat 0.2 V under VDD at slow_1p08V_m40C, M1 ran out of headroom and
-* the ring stopped at the top of the tuning range.
-XQS qd   tailg vss  vss sg13_lv_nmos w=4u l=0.5u ng=4 as=0.91p ad=0.76p ps=6.1u pd=5.3u
-XQD qd   qd    vdd  vdd sg13_lv_pmos w=2u l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XQM vcm  qd    vdd  vdd sg13_lv_pmos w=2u l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XQP vcm  vcm   vts  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XQF vts  pbias vdd  vdd sg13_lv_pmos w=8u l=1u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRT vts  vss   vss  rppd w=1u l=12u b=0
+* A source follower from xc, the closed load's M1 gate, puts vcm at VDD less
+* M1's Vsg plus the follower's, which is near a threshold at this density:
+* VDD - vcm follows M1's overdrive and not the supply, so M1 keeps its Vsd
+* from 1.08 V to 1.32 V and the pair and tail take the rest. Referenced to
+* ground instead, M1 took the whole supply change and ran in triode at
+* 1.08 V. Same length as M1, body on its source.
+XQB vcm  pbias vdd  vdd  sg13_lv_pmos w=1u  l=2u   ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XQF vss  xc    vcm  vcm  sg13_lv_pmos w=40u l=0.2u ng=4 as=7.6p  ad=7.6p  ps=48.3u  pd=48.3u
 
 * ------------------------------------------------------------------------------
 * Common-mode loop: vb2 holds oc at vcm, slow
@@ -152,9 +149,7 @@ cw_tb  tb  vss 1f
 cw_tc  tc  vss 1f
 cw_swh swh vss 2f
 cw_swl swl vss 2f
-cw_qd  qd  vss 1f
 cw_vcm vcm vss 3f
-cw_vts vts vss 2f
 cw_sg  sg  vss 1f
 cw_sn  sn  vss 1f
 cw_tlim tlim vss 2f
