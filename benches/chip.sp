@@ -6,35 +6,39 @@
 
 .options num_threads=1 method=gear reltol=1e-4
 
-* Power-up from 0 V with en low and the logic in reset; the ring is enabled
-* once the bias loops have settled.
-.param tramp=20n
-.param tenable=20u
+* Hold phase and ring phase as in the tune bench: the run starts from the
+* operating point with en low and the logic in reset. The maximum step is
+* 3 ps, a hundredth of the period at 3.3 GHz, above the ring at a tuning input
+* of 0.6 V at every corner; the post script checks it against the period.
+.param tenable=0.2n
+.param tmax=3p
 .csparam tenable={tenable}
+.csparam tmax={tmax}
 
-vdd   vdd    0   pwl(0 0 {tramp} {vdd})
-iref  vdd    ibias pwl(0 0 {tramp} 50u)
+vdd   vdd    0   {vdd}
+iref  vdd    ibias 50u
 vtun  vtsrc  0   0.6
 rtun  vtsrc  vtune 50
 ven   ensrc  0   pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
 ren   ensrc  en  50
-vten  tesrc  0   pwl(0 0 {tramp} {vdd})
+vten  tesrc  0   {vdd}
 rten  tesrc  test_en 50
 
 .include $ROOT/spice/hanvoc.sp
 xdut  vtune ibias en test_en clk_out clk_div vdd 0 hanvoc
 cload clk_out 0 50f
 
+.include $ROOT/benches/held_bias.inc
+
 * tester inputs of the logic, 50 ohm and 20 ps edges. ref_clk rises at
-* tenable + k 10 ns. The logic discards its first window, so rst_n is released
-* while the ring is still held: the clear leaves the ref_clk domain on the
-* second edge after the release, the first window opens on the third
-* (tenable - 140 ns), and with the ring held each window takes 17 cycles, so
-* the counted window opens at tenable + 30 ns, once the ring has settled, and
-* the code is out about 200 ns later.
-vref  refsrc 0   pulse(0 {vdd} {tenable-300n} 20p 20p 4.98n 10n)
+* 5 ns + k 10 ns and rst_n is released at 13 ns: the clear leaves the ref_clk
+* domain on the second edge after the release, the first window (discarded
+* by the logic) opens on the third, and the counted window opens about 200 ns
+* after the release, once the ring has settled; the code is out about 410 ns
+* after the release.
+vref  refsrc 0   pulse(0 {vdd} 5n 20p 20p 4.98n 10n)
 rref  refsrc ref_clk 50
-vrst  rstsrc 0   pwl(0 0 {tenable-167n} 0 {tenable-166.98n} {vdd})
+vrst  rstsrc 0   pwl(0 0 13n 0 13.02n {vdd})
 rrst  rstsrc rst_n 50
 vwin  winsrc 0   0
 rwin  winsrc win 50
@@ -68,12 +72,9 @@ cclk  clk_div 0 5f
 set wr_singlescale
 set wr_vecnames
 save vdd xdut.p4 xdut.n4 clk_div done c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11
-* 20 ps print step (5 ps before): 2.419 GHz and code 24 against 2.420 GHz and
-* code 24 at typ_1p20V_25C in the first cut; steps up to 50 ns while held
-let tstop = tenable + 245n
-let tsave = tenable - 10n
-let tread = tenable + 243n
-tran 20p $&tstop $&tsave 50n uic
+let tstop = 425n
+let tread = 423n
+tran $&tmax $&tstop 0 $&tmax
 let vhalf = mean(v(vdd)) / 2
 
 * code read once it is valid

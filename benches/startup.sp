@@ -6,16 +6,17 @@
 
 .options num_threads=1 method=gear reltol=1e-4
 
-* The bench starts from power-up with no operating point: supply and ibias
-* ramp from 0 V with en low, and the ring is enabled only once the vref filter
-* (2.7 us) has settled. An operating point of the whole chip did not converge
-* in 4 to 6 of 10 samples of the uncrossed ring and fell back to a transient.
-.param tramp=20n
-.param tenable=20u
+* Hold phase and ring phase as in the tune bench: the run starts from the
+* operating point with en low, and the maximum step is a hundredth of the
+* period at 5 GHz. The held ring is a point of rest there, so the restart
+* bench, which stops a running ring, is the one that shows the hold.
+.param tenable=2n
+.param tmax=2p
 .csparam tenable={tenable}
+.csparam tmax={tmax}
 
-vdd   vdd    0   pwl(0 0 {tramp} {vdd})
-iref  vdd    ibias pwl(0 0 {tramp} 50u)
+vdd   vdd    0   {vdd}
+iref  vdd    ibias 50u
 vtun  vtsrc  0   0.6
 rtun  vtsrc  vtune 50
 ven   ensrc  0   pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
@@ -28,22 +29,19 @@ xdut  vtune ibias en test_en clk_out clk_div vdd 0 hanvoc
 cload clk_out 0 50f
 cdiv  clk_div 0 10f
 
+.include $ROOT/benches/held_bias.inc
+
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
-* Steps up to 50 ns while the ring is held, so the settling costs little;
-* truncation error sets the step once the ring runs (1 ns gave the same
-* figures at typical in twice the time). The 20 ns kept before enable give
-* the post script the held ring's swing (hold_mv).
 .control
 set wr_singlescale
 set wr_vecnames
 save xdut.p1 xdut.n1 xdut.p2 xdut.n2 xdut.p3 xdut.n3 xdut.p4 xdut.n4
 +    xdut.ysum xdut.yref xdut.xrep.oc xdut.xrep.vcm
 let tstop = tenable + 30n
-let tsave = tenable - 20n
-tran 2p $&tstop $&tsave 50n uic
+tran $&tmax $&tstop 0 $&tmax
 
 * bias settled at enable
 meas tran ysum_at   find v(xdut.ysum)       at=$&tenable
@@ -55,19 +53,23 @@ let cm_error_mv    = abs(oc_at - vcm_at) * 1e3
 echo "servo_error_mv = $&servo_error_mv"
 echo "cm_error_mv = $&cm_error_mv"
 
-let p1 = v(xdut.p1)
-let n1 = v(xdut.n1)
-let p2 = v(xdut.p2)
-let n2 = v(xdut.n2)
-let p3 = v(xdut.p3)
-let n3 = v(xdut.n3)
-let p4 = v(xdut.p4)
-let n4 = v(xdut.n4)
-* mid-point of the en edge at tenable
-let enable = time * 0 + tenable + 10p
-let band_low = time * 0 + 1.1e9
-let band_high = time * 0 + 5.3e9
-wrdata startup.dat p1 n1 p2 n2 p3 n3 p4 n4 enable band_low band_high
+if servo_error_mv > 5 | cm_error_mv > 50
+  echo "the bias loops are not settled at enable, no waveform written"
+else
+  let p1 = v(xdut.p1)
+  let n1 = v(xdut.n1)
+  let p2 = v(xdut.p2)
+  let n2 = v(xdut.n2)
+  let p3 = v(xdut.p3)
+  let n3 = v(xdut.n3)
+  let p4 = v(xdut.p4)
+  let n4 = v(xdut.n4)
+  * mid-point of the en edge at tenable
+  let enable = time * 0 + tenable + 10p
+  let band_low = time * 0 + 1.1e9
+  let band_high = time * 0 + 5.3e9
+  wrdata startup.dat p1 n1 p2 n2 p3 n3 p4 n4 enable band_low band_high
+end
 .endc
 
 .end

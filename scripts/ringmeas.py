@@ -206,6 +206,23 @@ def mode_ok(time, stages, start, band, lag=0.125, tolerance=0.04):
     return int(in_band and in_step), freq, lags
 
 
+def step_check(time, start, freq, share=0.01):
+    """Largest time step after start; an error above share of the period.
+
+    With about 9 points a period ngspice's gear integrator damps the ring, so
+    a figure is only taken from a run whose steps stay a hundredth of its
+    period.
+    """
+    keep = time >= start
+    if keep.sum() < 2:
+        raise MeasureError(f"fewer than two points after {start * 1e9:.2f} ns")
+    largest = float(np.diff(time[keep]).max())
+    if freq <= 0 or largest > share / freq * (1 + 1e-6):
+        raise MeasureError(f"time step {largest * 1e12:.2f} ps after {start * 1e9:.2f} ns is more than "
+                           f"{share:.0%} of the {1e12 / max(freq, 1e-30):.1f} ps period")
+    return largest
+
+
 def worst(values, pick):
     """The worst of several values, by pick ('min' or 'max')."""
     if not values:
@@ -233,7 +250,9 @@ def bench_tune(folder):
         time = column(waves, "time")
         start = float(column(waves, "settle")[0])
         out = differential(waves, 4)
-        figures[name] = frequency(time, out, start) / 1e9
+        freq = frequency(time, out, start)
+        step_check(time, start, freq)
+        figures[name] = freq / 1e9
         swings.append(swing_pp(time, out, start) * 1e3)
     figures["swing_mv"] = worst(swings, "min")
     return figures
@@ -249,6 +268,7 @@ def bench_startup(folder):
     ok, freq, lags = mode_ok(time, stages, settled, band)
     figures = {"hold_mv": hold_swing(time, stages[3], enable) * 1e3, "mode_ok": ok}
     if ok:
+        step_check(time, enable, freq)
         figures["t_full_ns"] = startup_time(time, stages[3], enable) * 1e9
         figures["f_ghz"] = freq / 1e9
     return figures
@@ -268,6 +288,7 @@ def bench_supply(folder, tunings=("0.2", "0.6", "1.0")):
             time = column(waves, "time")
             start = float(column(waves, "settle")[0])
             freqs[supply] = frequency(time, differential(waves, 4), start)
+            step_check(time, start, freqs[supply])
             currents[supply] = float(column(waves, "i2")[0])
             if currents[supply] <= 0:
                 raise MeasureError(f"no I2 at vtune {tuning}, supply {supply}")
@@ -301,6 +322,7 @@ def bench_restart(folder):
     ok, freq, lags = mode_ok(time, stages, settled, band)
     figures["mode_ok"] = ok
     if ok:
+        step_check(time, again, freq)
         figures["f_ghz"] = freq / 1e9
     return figures
 
@@ -312,7 +334,9 @@ def bench_duty(folder):
         time = column(waves, "time")
         start = float(column(waves, "settle")[0])
         level = float(column(waves, "half")[0])
-        duties.append(duty(time, column(waves, "clk_out"), start, level) * 100)
+        clock = column(waves, "clk_out")
+        step_check(time, start, frequency(time, clock, start, level=level))
+        duties.append(duty(time, clock, start, level) * 100)
     far = max(duties, key=lambda value: abs(value - 50))
     return {"duty_pct": far}
 
@@ -322,6 +346,7 @@ def bench_chip(folder):
     time = column(waves, "time")
     start = float(column(waves, "settle")[0])
     ring = frequency(time, differential(waves, 4), start)
+    step_check(time, start, ring)
     divided = frequency(time, column(waves, "clkdiv"), start, level=float(column(waves, "half")[0]))
     code = float(column(waves, "codes")[0])
     cycles = float(column(waves, "window")[0])

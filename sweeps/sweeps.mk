@@ -3,15 +3,17 @@
 # Mismatch and corner-crossing sweeps outside CI
 # ==============================================================================
 
+comma            := ,
 SWEEPS_DIR       ?= build/sweeps
 SWEEPS_JOBS      ?= 2
 MISMATCH_CORNER  ?= typ_1p20V_25C
 MISMATCH_SAMPLES ?= 30
 CROSSING_CONFIG  ?= sweeps/crossings.toml
-CROSSING_CORNERS ?= slow_1p08V_m40C fast_1p08V_110C slow_rcbcs_1p08V_110C fast_rcwcs_1p32V_m40C
+CROSSING_CORNERS ?= slow_1p08V_m40C fast_1p08V_110C slow_rcbcs_1p08V_110C fast_rcwcs_1p32V_m40C \
+                    sf_1p08V_m40C fs_1p08V_m40C fs_1p32V_110C
 CROSSING_BENCHES ?= chip tune duty startup powerup replica
 
-.PHONY: mismatch crossings
+.PHONY: mismatch crossings step-check
 
 # run stamp
 SWEEPS_STAMP = { date -u '+run %Y-%m-%d %H:%M UTC'; \
@@ -55,3 +57,26 @@ crossings: logic
 	$(PYTHON) scripts/crossings.py $(CROSSING_CONFIG) $(SWEEPS_DIR)/crossings \
 	  --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) \
 	  >> $(SWEEPS_DIR)/crossings.txt 2>&1; status=$$?; cat $(SWEEPS_DIR)/crossings.txt; exit $$status
+
+# ------------------------------------------------------------------------------
+# Step check: tune and supply at the benches' maximum step and at half of it
+# ------------------------------------------------------------------------------
+
+# Halving the step must move no figure by more than 0.5 % (a _pct figure by
+# 0.5 points); scripts/step_check.py judges the two sets of runs.
+STEP_CORNERS ?= typ_1p20V_25C,slow_1p08V_m40C
+STEP_HALF    ?= 1p
+
+step-check: logic
+	mkdir -p $(SWEEPS_DIR)
+	rm -rf $(SWEEPS_DIR)/step
+	$(SWEEPS_STAMP) > $(SWEEPS_DIR)/step_check.txt
+	signoff sim signoff/hanvoc.toml tune supply --corner $(STEP_CORNERS) --samples 0 -j $(SWEEPS_JOBS) \
+	  --out $(SWEEPS_DIR)/step/coarse > $(SWEEPS_DIR)/step_coarse.log 2>&1 \
+	  || echo "signoff sim at the benches' step ended with exit $$?" >> $(SWEEPS_DIR)/step_check.txt
+	signoff sim signoff/hanvoc.toml tune supply --corner $(STEP_CORNERS) --samples 0 -j $(SWEEPS_JOBS) \
+	  --at tmax=$(STEP_HALF) --out $(SWEEPS_DIR)/step/fine > $(SWEEPS_DIR)/step_fine.log 2>&1 \
+	  || echo "signoff sim at half the step ended with exit $$?" >> $(SWEEPS_DIR)/step_check.txt
+	$(PYTHON) scripts/step_check.py $(SWEEPS_DIR)/step/coarse $(SWEEPS_DIR)/step/fine \
+	  --benches tune supply --corners $(subst $(comma), ,$(STEP_CORNERS)) \
+	  >> $(SWEEPS_DIR)/step_check.txt 2>&1; status=$$?; cat $(SWEEPS_DIR)/step_check.txt; exit $$status

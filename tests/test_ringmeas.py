@@ -35,6 +35,39 @@ def write_dump(path, columns):
 
 
 # ------------------------------------------------------------------------------
+# Time step
+# ------------------------------------------------------------------------------
+
+def test_step_check_passes_a_hundredth_of_the_period():
+    time = np.arange(0, 10e-9, 2e-12)
+    assert ringmeas.step_check(time, 1e-9, 4e9) == pytest.approx(2e-12)
+
+
+def test_step_check_fails_nine_points_a_period():
+    time = np.arange(0, 10e-9, 27e-12)
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.step_check(time, 1e-9, 4e9)
+
+
+def test_step_check_sees_one_long_step_after_start_only():
+    time = np.concatenate([[0.0, 50e-9], np.arange(50.002e-9, 60e-9, 2e-12)])
+    assert ringmeas.step_check(time, 50e-9, 4e9) == pytest.approx(2e-12, rel=1e-3)
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.step_check(time, 0.0, 4e9)
+
+
+def test_step_check_twice_the_limit_fails():
+    time = np.arange(0, 10e-9, 5e-12)
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.step_check(time, 0.0, 4e9)
+
+
+def test_step_check_needs_points():
+    with pytest.raises(ringmeas.MeasureError):
+        ringmeas.step_check(np.array([0.0]), 0.0, 4e9)
+
+
+# ------------------------------------------------------------------------------
 # Frequency and swing
 # ------------------------------------------------------------------------------
 
