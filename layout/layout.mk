@@ -36,3 +36,23 @@ layout-check: layout
 
 layout-png: $(LAYOUT)/ring_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/ring_core.png
+
+# ------------------------------------------------------------------------------
+# Merged extraction
+# ------------------------------------------------------------------------------
+
+EXTRACTED = build/extracted
+
+.PHONY: layout-merged
+
+layout-merged: $(LAYOUT)/ring_core_merged.spice $(LAYOUT)/ring_core_multiplier.spice
+
+$(EXTRACTED)/ring_core.spice: $(LAYOUT)/ring_core.gds $(LAYOUT)/ring_core_lvs.sp
+	signoff extract signoff/hanvoc_extracted.toml ring_core
+	test -s $@
+
+$(LAYOUT)/ring_core_merged.spice: $(EXTRACTED)/ring_core.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py $< $@
+
+$(LAYOUT)/ring_core_multiplier.spice: $(EXTRACTED)/ring_core.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py --multiplier $< $@
