@@ -88,9 +88,12 @@ XTD tailg tailg vss vss sg13_lv_nmos w=16u l=0.5u ng=16 as=3.34p ad=3.34p ps=24.
 * VDD - vcm follows M1's overdrive and not the supply, so M1 keeps its Vsd
 * from 1.08 V to 1.32 V and the pair and tail take the rest. Referenced to
 * ground instead, M1 took the whole supply change and ran in triode at
-* 1.08 V. Same length as M1, body on its source.
-XQB vcm  pbias vdd  vdd  sg13_lv_pmos w=1u  l=2u   ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XQF vss  xc    vcm  vcm  sg13_lv_pmos w=40u l=0.2u ng=4 as=7.6p  ad=7.6p  ps=48.3u  pd=48.3u
+* 1.08 V. The follower's current comes from a narrow copy of M1 on xc, so it
+* follows M1's current over tuning and temperature; from pbias, VDD - vcm grew
+* by 0.03 V from the floor to the top of the tuning range and by more when
+* hot. Same length as M1, body on its source.
+XQB vcm  xc    vdd  vdd  sg13_lv_pmos w=1u   l=0.2u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XQF vss  xc    vcm  vcm  sg13_lv_pmos w=120u l=0.2u ng=12 as=21.3p ad=21.3p ps=143.5u pd=143.5u
 
 * ------------------------------------------------------------------------------
 * Common-mode loop: vb2 holds oc at vcm, slow
