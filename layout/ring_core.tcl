@@ -10,23 +10,26 @@
 # w is the width of one finger (the kit's generators take it so), nf the
 # fingers of one generated device, rows the generated devices that make one
 # schematic device. Total width = w * nf * rows must equal the w of spice/*.sp.
+# cover, where given, is the share of each source and drain that is
+# contacted (%). M2 and M3 join x, y and s2, and with full contacts their
+# metal1 columns alone coupled 2.9 fF (M2) and 1.7 fF (M3) across the gates.
 set sizes {
-    m1       {kind sg13_lv_pmos w 10   l 0.2  nf 4  rows 1}
-    m2       {kind sg13_lv_pmos w 5    l 0.13 nf 4  rows 1}
-    m3       {kind sg13_lv_nmos w 3    l 0.13 nf 4  rows 1}
+    m1       {kind sg13_lv_pmos w 10   l 0.2  nf 6  rows 1}
+    m2       {kind sg13_lv_pmos w 5    l 0.13 nf 4  rows 1 cover 30}
+    m3       {kind sg13_lv_nmos w 3    l 0.13 nf 4  rows 1 cover 40}
     mx       {kind sg13_lv_pmos w 1.5  l 0.5  nf 4  rows 1}
     rs       {kind rppd         w 1    l 0.6}
     ry       {kind rppd         w 2    l 3}
     pair     {kind sg13_lv_nmos w 8    l 0.13 nf 4  rows 1}
-    switch   {kind sg13_lv_nmos w 8    l 0.13 nf 4  rows 1}
+    switch   {kind sg13_lv_nmos w 8    l 0.13 nf 8  rows 1}
     hold     {kind sg13_lv_nmos w 4    l 0.13 nf 2  rows 1}
-    tail     {kind sg13_lv_nmos w 1    l 0.5  nf 16 rows 4}
+    tail     {kind sg13_lv_nmos w 1    l 0.5  nf 16 rows 8}
     ravg     {kind rppd         w 0.5  l 38}
     rx       {kind rppd         w 0.5  l 30   pieces 2}
     short    {kind sg13_lv_pmos w 4    l 0.13 nf 4  rows 1}
     invn     {kind sg13_lv_nmos w 0.5  l 1    nf 1  rows 1}
     invp     {kind sg13_lv_pmos w 1    l 1    nf 1  rows 1}
-    kicksrc  {kind sg13_lv_nmos w 1    l 0.5  nf 32 rows 1}
+    kicksrc  {kind sg13_lv_nmos w 1    l 0.5  nf 32 rows 2}
     kickarm  {kind sg13_lv_nmos w 4    l 0.13 nf 1  rows 1}
 }
 
@@ -120,6 +123,11 @@ proc device {cell device {more {}}} {
     } else {
         dict set p conn_gates 1
         foreach key {w l nf} {dict set p $key [size $device $key]}
+        if {[dict exists $::sizes $device cover]} {
+            dict set p diffcov [size $device cover]
+            dict set p viasrc 0
+            dict set p viadrn 0
+        }
     }
     set p [dict merge $p $more]
     load $cell -silent
@@ -194,24 +202,58 @@ proc head_line {device x y side x1 x2} {
     return $yh
 }
 
+# Contacts that cover part of a finger (cover, in %) sit at its middle.
+# Each column listed gets a via pad near the contact's top (side 1) or
+# bottom (-1) end and a metal3 strap out to xl, so that the source and drain
+# columns' metal overlaps only over the contacts. Returns the strap's height.
+proc pad_strap {device x y side columns xl} {
+    set reach [expr {[size $device cover] / 200.0 * ([size $device w] - 0.15) - 0.15}]
+    set yp [snap [expr {$y + $side * $reach}]]
+    set xs [list $xl]
+    foreach k $columns {
+        set xk [expr {$x + [column $device $k]}]
+        lappend xs $xk
+        rect metal2 [expr {$xk - 0.15}] [expr {$yp - 0.25}] [expr {$xk + 0.15}] [expr {$yp + 0.25}]
+        foreach cut {via1 via2} {
+            rect $cut [expr {$xk - 0.1}] [expr {$yp - 0.1}] [expr {$xk + 0.1}] [expr {$yp + 0.1}]
+        }
+    }
+    hwire metal3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $yp
+    return $yp
+}
+
 # ------------------------------------------------------------------------------
 # CASFAI load
 # ------------------------------------------------------------------------------
 
-# One column of devices about x = 0, metal3 straps and gate lines running
-# right to the metal4 lines of the load's own nets. The supply and bias lines
-# run across the whole cell, so that loads and stages placed side by side
-# join them by abutment.
-set load(left)  -2.4
-set load(supply) -2.0
-set load(right)  4.7
-set load(out)    2.5
-set load(s2)     3.1
-set load(x)      3.7
-set load(y)      4.3
+# One column of devices about x = 0 with metal3 straps and gate lines out to
+# metal4 lines, one for each of the load's own nets. x runs on the left
+# beside the supply line, and out, s2 and y on the right, with a vss shield
+# between s2 and y. x, y and s2 are the nodes of the active inductor, and
+# any capacitance between them bridges M2 and M3 and costs loop gain, so no
+# two of them run side by side. The supply and bias rows run across the
+# whole cell, so that loads and stages placed side by side join by abutment.
+# The columns follow the widest device, and so the M1 finger count.
+proc load_columns {} {
+    global load
+    set core [expr {[size ry w] / 2.0 + 0.2}]
+    foreach device {m1 m2 m3 mx} {
+        set core [expr {max($core, [half_width $device])}]
+    }
+    set load(x)      [snap [expr {-$core - 0.6}]]
+    set load(supply) [expr {$load(x) - 0.6}]
+    set load(left)   [expr {$load(supply) - 0.4}]
+    set load(out)    [snap [expr {$core + 0.6}]]
+    set load(s2)     [expr {$load(out) + 0.6}]
+    set load(shield) [expr {$load(s2) + 0.6}]
+    set load(y)      [expr {$load(shield) + 0.6}]
+    set load(right)  [expr {$load(y) + 0.4}]
+    foreach net {out s2 x y} {set load(${net}rows) {}}
+}
 
 proc load_cell {} {
     global load
+    load_columns
     device load_m1 m1
     device load_m2 m2
     device load_m3 m3
@@ -235,13 +277,13 @@ proc load_cell {} {
     lappend rows vbx [gate_line mx 0 $y 1 $l $r]
     strap mx 0 $y 0.3 [columns mx 1] $l $r
     lappend rows vdd [expr {$y + 0.3}]
-    strap mx 0 $y -0.3 [columns mx 0] {} $load(x)
+    strap mx 0 $y -0.3 [columns mx 0] $load(x) $load(x)
     lappend load(xrows) [expr {$y - 0.3}]
 
     # M1: vdd to out, gate x
     set y [expr {$y - [extent mx] - 0.4 - [extent m1]}]
     place load_m1 0 $y
-    lappend load(xrows) [gate_line m1 0 $y 1 [expr {-[half_width m1]}] $load(x)]
+    lappend load(xrows) [gate_line m1 0 $y 1 $load(x) 0]
     strap m1 0 $y 2 [columns m1 1] $l $r 0.6
     lappend rows vdd [expr {$y + 2}]
     strap m1 0 $y -2 [columns m1 0] {} $load(out) 0.6
@@ -253,10 +295,8 @@ proc load_cell {} {
     set y [expr {$well_bottom - 0.8 - 0.31 - [size m2 w] / 2.0}]
     place load_m2 0 $y
     lappend rows vb2 [gate_line m2 0 $y 1 $l $r]
-    strap m2 0 $y 0.4 [columns m2 0] {} $load(s2)
-    strap m2 0 $y -0.4 [columns m2 1] {} $load(y)
-    lappend load(s2rows) [expr {$y + 0.4}]
-    lappend load(yrows) [expr {$y - 0.4}]
+    lappend load(s2rows) [pad_strap m2 0 $y 1 [columns m2 0] $load(s2)]
+    lappend load(yrows) [pad_strap m2 0 $y -1 [columns m2 1] $load(y)]
     set half [half_width m2]
     set yt [expr {$y - [extent m2] - 0.5}]
     tie nsd [expr {-$half}] $half $yt
@@ -269,33 +309,33 @@ proc load_cell {} {
     # M3: x to y, gate va
     set y [expr {$y - [extent m2] - 1.2 - [extent m3]}]
     place load_m3 0 $y
-    strap m3 0 $y 0.5 [columns m3 0] {} $load(x)
-    strap m3 0 $y -0.5 [columns m3 1] {} $load(y)
-    lappend load(xrows) [expr {$y + 0.5}]
-    lappend load(yrows) [expr {$y - 0.5}]
+    lappend load(xrows) [pad_strap m3 0 $y 1 [columns m3 0] $load(x)]
+    lappend load(yrows) [pad_strap m3 0 $y -1 [columns m3 1] $load(y)]
     lappend rows va [gate_line m3 0 $y -1 $l $r]
 
-    # RS: out to s2
-    set y [expr {$y - [extent m3] - 0.8 - [res_extent rs]}]
-    place load_rs 0 $y
-    lappend load(outrows) [head_line rs 0 $y 1 -0.3 $load(out)]
-    lappend load(s2rows) [head_line rs 0 $y -1 -0.3 $load(s2)]
-
-    # RY: y to vss
-    set y [expr {$y - [res_extent rs] - 0.8 - [res_extent ry]}]
+    # RY: y to vss. It sits above RS, so that its vss head lies between the
+    # y and s2 heads.
+    set y [expr {$y - [extent m3] - 0.8 - [res_extent ry]}]
     place load_ry 0 $y
     lappend load(yrows) [head_line ry 0 $y 1 -0.5 $load(y)]
     lappend rows vss [head_line ry 0 $y -1 $l $r]
 
+    # RS: out to s2
+    set y [expr {$y - [res_extent ry] - 0.8 - [res_extent rs]}]
+    place load_rs 0 $y
+    lappend load(outrows) [head_line rs 0 $y 1 -0.3 $load(out)]
+    lappend load(s2rows) [head_line rs 0 $y -1 -0.3 $load(s2)]
+
     # substrate tie
-    set y [expr {$y - [res_extent ry] - 0.6}]
+    set y [expr {$y - [res_extent rs] - 0.6}]
     tie psd [expr {$l + 0.4}] [expr {$r - 0.4}] $y
     hwire metal3 $l $r $y
     lappend rows vss $y
     set load(bottom) [expr {$y - 0.5}]
     set load(rows) $rows
 
-    # supply lines join the load's own rows
+    # supply lines join the load's own rows; the shield runs beside s2 and y
+    # down to the vss rows
     foreach net {vdd vss} {
         set ys {}
         foreach {name yv} $rows {
@@ -305,6 +345,10 @@ proc load_cell {} {
         foreach yv $ys {
             via 3 $load(supply) $yv
         }
+    }
+    vwire metal4 $load(shield) [tcl::mathfunc::max {*}$load(s2rows)] [tcl::mathfunc::min {*}$ys]
+    foreach yv $ys {
+        via 3 $load(shield) $yv
     }
 
     # metal4 lines of the load's own nets, to the cell's bottom edge
@@ -351,6 +395,56 @@ proc write_gds {cell path} {
     select top cell
     gds write $path
     exec $::env(PYTHON_EXE) -c $::extblock $path
+}
+
+# ------------------------------------------------------------------------------
+# Combs
+# ------------------------------------------------------------------------------
+
+# A device of many short fingers is drawn as rows at a 2 um pitch below
+# (x, y0), its sources and drains combed out to metal2 bars between the
+# rows and its gates joined at the right end by a metal2 line. The drains
+# (even columns) land on the even bars, the sources on the odd bars.
+# Returns the heights of the bars, top down.
+proc comb {cell device x y0} {
+    set rows [size $device rows]
+    set half [expr {[column $device [size $device nf]] + 0.1}]
+    set gx [comb_gate $device $x]
+    for {set r 0} {$r < $rows} {incr r} {
+        set yr [expr {$y0 - 2.0 * $r}]
+        place $cell $x $yr
+        foreach parity {0 1} {
+            set up [expr {($parity + $r) % 2 == 0 ? 1 : -1}]
+            foreach k [columns $device $parity] {
+                vwire metal2 [expr {$x + [column $device $k]}] $yr [expr {$yr + $up * 1.0}] 0.2
+            }
+        }
+        foreach s {1 -1} {
+            hwire metal1 [expr {$x + $half - 0.2}] $gx [expr {$yr + $s * [gate_bar $device]}] 0.16
+            via 1 $gx [expr {$yr + $s * [gate_bar $device]}]
+        }
+    }
+    vwire metal2 $gx [expr {$y0 + [gate_bar $device]}] \
+        [expr {$y0 - 2.0 * ($rows - 1) - [gate_bar $device]}] 0.3
+    set bars {}
+    for {set b 0} {$b <= $rows} {incr b} {
+        set yb [expr {$y0 + 1.0 - 2.0 * $b}]
+        hwire metal2 [expr {$x - $half + 0.15}] [expr {$x + $half - 0.15}] $yb 0.3
+        lappend bars $yb
+    }
+    return $bars
+}
+
+proc comb_gate {device x} {
+    return [expr {$x + [column $device [size $device nf]] + 0.6}]
+}
+
+# via2 every 2 um along a bar of a comb
+proc via2_row {device x yb} {
+    set half [expr {[column $device [size $device nf]] + 0.1}]
+    for {set xv [expr {$x - $half + 0.5}]} {$xv < $x + $half - 0.3} {set xv [expr {$xv + 2.0}]} {
+        rect via2 [expr {$xv - 0.1}] [expr {$yb - 0.1}] [expr {$xv + 0.1}] [expr {$yb + 0.1}]
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -404,13 +498,12 @@ proc stage_cell {} {
     set rcol [expr {2 * $lw + 0.8}]
     set rtop [expr {$top + 8.0}]
     set k 0
-    foreach {net x} [list xp [expr {$lp + $load(x)}] xn [expr {$ln + $load(x)}] \
-                          yp [expr {$lp + $load(y)}] yn [expr {$ln + $load(y)}]] {
+    foreach {net x device} [list xp [expr {$lp + $load(x)}] rx   xn [expr {$ln + $load(x)}] rx \
+                                 yp [expr {$lp + $load(y)}] ravg yn [expr {$ln + $load(y)}] ravg] {
         set yt [expr {$top - 0.6 * $k}]
         vwire metal4 $x $load(bottom) $yt
         via 3 $x $yt
         set xr [expr {$rcol + 1.2 * $k}]
-        set device [expr {$k < 2 ? "rx" : "ravg"}]
         set yr [expr {$rtop - [res_extent $device]}]
         place stage_$device $xr $yr
         set yh [expr {$yr + [head $device]}]
@@ -505,42 +598,25 @@ proc stage_cell {} {
         vwire metal4 $x $load(bottom) [expr {$y + ($x == $outp ? 0.8 : -0.8)}]
     }
 
-    # tail: rows of 1 um fingers, sources and drains combed out to metal2
-    # bars between the rows, gates joined at the right end
-    set rows [size tail rows]
+    # tail, drains on the even bars
     set y0 [expr {$y - [extent hold_row] - 1.6}]
-    set half [expr {[column tail [size tail nf]] + 0.1}]
-    set gx [expr {$c + $half + 0.5}]
-    for {set r 0} {$r < $rows} {incr r} {
-        set yr [expr {$y0 - 2.0 * $r}]
-        place stage_tail $c $yr
-        foreach parity {0 1} {
-            set up [expr {($parity + $r) % 2 == 0 ? 1 : -1}]
-            foreach k [columns tail $parity] {
-                vwire metal2 [expr {$c + [column tail $k]}] $yr [expr {$yr + $up * 1.0}] 0.2
-            }
-        }
-        foreach s {1 -1} {
-            hwire metal1 [expr {$c + $half - 0.2}] $gx [expr {$yr + $s * [gate_bar tail]}] 0.16
-            via 1 $gx [expr {$yr + $s * [gate_bar tail]}]
-        }
-    }
-    for {set b 0} {$b <= $rows} {incr b} {
-        set yb [expr {$y0 + 1.0 - 2.0 * $b}]
-        hwire metal2 [expr {$c - $half + 0.15}] [expr {$c + $half - 0.15}] $yb 0.3
+    set bars [comb stage_tail tail $c $y0]
+    set b 0
+    foreach yb $bars {
         if {$b % 2 == 0} {
             stack 2 4 $tailx $yb
+            set drain $yb
         } else {
             hwire metal3 0 $width $yb
-            for {set x [expr {$c - $half + 0.5}]} {$x < $c + $half - 0.3} {set x [expr {$x + 2.0}]} {
-                rect via2 [expr {$x - 0.1}] [expr {$yb - 0.1}] [expr {$x + 0.1}] [expr {$yb + 0.1}]
-            }
+            via2_row tail $c $yb
             via 3 $vss_line $yb
         }
+        incr b
     }
-    vwire metal4 $tailx $ytail [expr {$y0 + 1.0 - 2.0 * $rows}]
-    set ybottom [expr {$y0 + 1.0 - 2.0 * $rows - 0.8}]
-    vwire metal2 $gx [expr {$y0 + [gate_bar tail]}] $ybottom 0.3
+    vwire metal4 $tailx $ytail $drain
+    set ybottom [expr {[lindex $bars end] - 0.8}]
+    set gx [comb_gate tail $c]
+    vwire metal2 $gx $y0 $ybottom 0.3
     via 2 $gx $ybottom
     hwire metal3 0 $width $ybottom
     set stage(tailg) $ybottom
@@ -714,6 +790,7 @@ proc ring_cell {} {
         set tb($net) [expr {$bot - $dy}]
     }
     set yK [expr {$tb(vss) - 2.5}]
+    set ykt [expr {$yK - 2.0 * [size kicksrc rows] + 0.1}]
 
     set xen 1.6
     set xd1 2.4
@@ -723,9 +800,9 @@ proc ring_cell {} {
     set xkr [expr {$outp + 1.0}]
     set xka [expr {$xkr + 1.6}]
     set xkick [expr {$xka + 1.0}]
-    set xinv {15.0 18.2 21.4}
-    set xd2 24.0
-    set xd3 24.8
+    set xinv [list [expr {$outn + 3.0}] [expr {$outn + 6.2}] [expr {$outn + 9.4}]]
+    set xd2 [expr {$outn + 12.0}]
+    set xd3 [expr {$outn + 12.8}]
 
     # stage 1 lines down to the block
     drop $xen $stage(run) $tb(en)
@@ -736,7 +813,7 @@ proc ring_cell {} {
     via 3 $xd1 $ta(d1)
     vwire metal4 $outp $stage(pair) [expr {$yN + 1.0}]
     vwire metal4 $outn $stage(pair) $yP
-    vwire metal4 $xvss $stage(tie) [expr {$yK - 1.9}]
+    vwire metal4 $xvss $stage(tie) $ykt
     drop $xd2 $ta(d2) $tb(d2)
     via 3 $xd2 $ta(d2)
     drop $xd3 $ta(d3) $tb(d3)
@@ -835,41 +912,31 @@ proc ring_cell {} {
     drop $xkr [gate_stack kickarm $xkr $yN -1] $tb(en)
     drop $xka [gate_stack kickarm $xka $yN -1] $tb(d3)
 
-    # kick source XKS: one row of 1 um fingers, drains combed up to the kick
-    # bar, sources down to the vss bar, gates joined at the right end
-    set half [expr {[column kicksrc [size kicksrc nf]] + 0.1}]
-    set xks [expr {$half + 0.8}]
-    place ring_kick $xks $yK
-    foreach k [columns kicksrc 0] {
-        vwire metal2 [expr {$xks + [column kicksrc $k]}] $yK [expr {$yK + 1.0}] 0.2
+    # kick source XKS, drains on the even bars; its gate line runs up to
+    # the right of the d3 drop
+    set reach [column kicksrc [size kicksrc nf]]
+    set xks [expr {max($reach + 0.9, $xd3 + 0.8 - $reach - 0.6)}]
+    set bars [comb ring_kick kicksrc $xks $yK]
+    set b 0
+    foreach yb $bars {
+        if {$b % 2 == 0} {
+            stack 2 4 $xkick $yb
+            set drain $yb
+        } else {
+            hwire metal3 $xvss [expr {$xks + $reach + 0.1}] $yb
+            via2_row kicksrc $xks $yb
+            via 3 $xvss $yb
+        }
+        incr b
     }
-    foreach k [columns kicksrc 1] {
-        vwire metal2 [expr {$xks + [column kicksrc $k]}] $yK [expr {$yK - 1.0}] 0.2
-    }
-    set yd [expr {$yK + 1.0}]
-    set ys [expr {$yK - 1.0}]
-    hwire metal2 [expr {$xks - $half + 0.15}] [expr {$xks + $half - 0.15}] $yd 0.3
-    hwire metal2 [expr {$xks - $half + 0.15}] [expr {$xks + $half - 0.15}] $ys 0.3
-    vwire metal4 $xkick [expr {$yN - 1.0}] $yd
-    stack 2 4 $xkick $yd
-    hwire metal3 $xvss [expr {$xks + $half}] $ys
-    for {set x [expr {$xks - $half + 0.5}]} {$x < $xks + $half - 0.3} {set x [expr {$x + 2.0}]} {
-        rect via2 [expr {$x - 0.1}] [expr {$ys - 0.1}] [expr {$x + 0.1}] [expr {$ys + 0.1}]
-    }
-    via 3 $xvss $ys
-    set gx [expr {$xks + $half + 0.5}]
-    foreach s {1 -1} {
-        hwire metal1 [expr {$xks + $half - 0.2}] $gx [expr {$yK + $s * [gate_bar kicksrc]}] 0.16
-        via 1 $gx [expr {$yK + $s * [gate_bar kicksrc]}]
-    }
-    vwire metal2 $gx [expr {$yK + [gate_bar kicksrc]}] [expr {$yK - [gate_bar kicksrc]}] 0.3
+    vwire metal4 $xkick [expr {$yN - 1.0}] $drain
+    set gx [comb_gate kicksrc $xks]
     stack 2 4 $gx $yK
     vwire metal4 $gx $yK $stage(tailg)
     via 3 $gx $stage(tailg)
-    set yt [expr {$yK - 1.9}]
-    tie psd 0.3 [expr {$gx + 0.4}] $yt
-    hwire metal3 $xvss [expr {$gx + 0.4}] $yt
-    via 3 $xvss $yt
+    tie psd 0.3 [expr {$gx + 0.4}] $ykt
+    hwire metal3 $xvss [expr {$gx + 0.4}] $ykt
+    via 3 $xvss $ykt
 
     # ports
     foreach {net yv} [list vbx [dict get $load(rows) vbx] vb2 [dict get $load(rows) vb2] \
