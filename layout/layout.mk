@@ -10,8 +10,9 @@ RING_SP  = spice/casfai.sp spice/delay_cell.sp spice/ring_core.sp
 # ring_core.tcl runs its EXTBlock fix in this Python, which needs klayout
 PYTHON_EXE ?= python3
 export PYTHON_EXE
+PYTHON     ?= python3
 
-.PHONY: layout layout-check layout-png
+.PHONY: layout layout-check layout-png layout-coupling
 
 layout: $(LAYOUT)/ring_core.gds $(LAYOUT)/ring_core_lvs.sp
 
@@ -36,3 +37,8 @@ layout-check: layout
 
 layout-png: $(LAYOUT)/ring_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/ring_core.png
+
+# x, y and s2 of every load, pairwise, on the core extracted for capacitance
+layout-coupling: layout
+	signoff extract signoff/hanvoc_extracted.toml ring_core
+	$(PYTHON) scripts/coupling.py build/extracted/ring_core.spice
