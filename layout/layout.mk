@@ -10,8 +10,9 @@ RING_SP  = spice/casfai.sp spice/delay_cell.sp spice/ring_core.sp
 # ring_core.tcl runs its EXTBlock fix in this Python, which needs klayout
 PYTHON_EXE ?= python3
 export PYTHON_EXE
+PYTHON     ?= python3
 
-.PHONY: layout layout-check layout-png
+.PHONY: layout layout-check layout-png layout-coupling
 
 layout: $(LAYOUT)/ring_core.gds $(LAYOUT)/ring_core_lvs.sp
 
@@ -38,9 +39,14 @@ layout-png: $(LAYOUT)/ring_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/ring_core.png
 
 # ------------------------------------------------------------------------------
-# Merged extraction
+# Extraction: merged fingers and coupling
 # ------------------------------------------------------------------------------
 
+# signoff/hanvoc.toml simulates the ring core from ring_core_multiplier.spice:
+# Magic's netlist with each set of parallel fingers written as m copies of one
+# finger, every capacitor kept. It gave Magic's figures to 0.2 % in a third of
+# the time; the ng form reads 14 % fast, because the kit's fringe capacitance
+# falls with ng.
 EXTRACTED = build/extracted
 
 .PHONY: layout-merged
@@ -48,7 +54,7 @@ EXTRACTED = build/extracted
 layout-merged: $(LAYOUT)/ring_core_merged.spice $(LAYOUT)/ring_core_multiplier.spice
 
 $(EXTRACTED)/ring_core.spice: $(LAYOUT)/ring_core.gds $(LAYOUT)/ring_core_lvs.sp
-	signoff extract signoff/hanvoc_extracted.toml ring_core
+	signoff extract signoff/ring_core.toml ring_core
 	test -s $@
 
 $(LAYOUT)/ring_core_merged.spice: $(EXTRACTED)/ring_core.spice scripts/merge_fingers.py
@@ -56,3 +62,7 @@ $(LAYOUT)/ring_core_merged.spice: $(EXTRACTED)/ring_core.spice scripts/merge_fin
 
 $(LAYOUT)/ring_core_multiplier.spice: $(EXTRACTED)/ring_core.spice scripts/merge_fingers.py
 	python3 scripts/merge_fingers.py --multiplier $< $@
+
+# x, y and s2 of every load, pairwise, on the core extracted for capacitance
+layout-coupling: $(EXTRACTED)/ring_core.spice
+	$(PYTHON) scripts/coupling.py $<
