@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 .PHONY: all test signoff sim other-corners clean
 
-all: logic layout
+all: logic layout layout-merged
 
 include rtl/logic.mk
 include layout/layout.mk

@@ -9,16 +9,16 @@
 * Bias
 * ------------------------------------------------------------------------------
 
-* Mid-tuning typical operating point of the replica. The tail reference is an
-* 8-finger copy of the ring tail's fingers, so 75 uA here is 0.6 mA in each
-* 64-finger tail; I_X is 3/8 of the tail current. ysum only feeds the va
+* Mid-tuning typical operating point of the replica. The tail reference is a
+* 16-finger copy of the ring tail's fingers, so 75 uA here is 0.6 mA in each
+* 128-finger tail; I_X is 3/8 of the tail current. ysum only feeds the va
 * servo, so here it rests on a large capacitor.
 .param itail_ref=75u
 .param ix_ref=75u
 
 vdd    vdd   0     {vdd}
 itail  vdd   tailg {itail_ref}
-xtail  tailg tailg 0   0   sg13_lv_nmos w=8u l=0.5u ng=8 as=1.67p ad=1.67p ps=12.34u pd=12.34u
+xtail  tailg tailg 0   0   sg13_lv_nmos w=16u l=0.5u ng=16 as=3.34p ad=3.34p ps=24.6u pd=24.6u
 
 ix     vbx   0     {ix_ref}
 xmx    vbx   vbx   vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

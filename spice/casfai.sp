@@ -43,11 +43,11 @@ XMX x vbx vdd vdd sg13_lv_pmos w={1.5u*nf} l=0.5u ng={nf}
 * ceiling so that M3 stays saturated
 XRY y vss vss rppd w=2u l={3u/s} b=0
 
-* Wire loads scaled from the drawn core's extraction (x 20 fF, y 18 fF, s2
-* 12 fF in a ring load); the replica's loads are not drawn and take s of them
+* Wire loads scaled from the drawn core's extraction (x 18 fF, y 12 fF, s2
+* 9 fF in a ring load); the replica's loads are not drawn and take s of them
 cw_out out vss {5f*s}
-cw_x   x   vss {20f*s}
-cw_y   y   vss {18f*s}
-cw_s2  s2  vss {12f*s}
+cw_x   x   vss {18f*s}
+cw_y   y   vss {12f*s}
+cw_s2  s2  vss {9f*s}
 
 .ends casfai

@@ -56,14 +56,14 @@ XKR p1 en kicka vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 
 * Wire loads of the drawn core's extraction (typ_1p20V_25C, every capacitor
 * on the node summed), less the 5 fF that casfai puts on each output
-cw_p1    p1    vss 39f
-cw_n1    n1    vss 36f
-cw_p2    p2    vss 34f
-cw_n2    n2    vss 33f
-cw_p3    p3    vss 34f
-cw_n3    n3    vss 33f
-cw_p4    p4    vss 37f
-cw_n4    n4    vss 38f
+cw_p1    p1    vss 45f
+cw_n1    n1    vss 42f
+cw_p2    p2    vss 40f
+cw_n2    n2    vss 39f
+cw_p3    p3    vss 40f
+cw_n3    n3    vss 39f
+cw_p4    p4    vss 43f
+cw_n4    n4    vss 44f
 cw_kick  kick  vss 13f
 cw_d1    d1    vss 16f
 cw_d2    d2    vss 8f
