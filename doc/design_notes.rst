@@ -661,3 +661,126 @@ The c2c stops toggling above about 3 GHz at typical (its own smoke bench, 3.5
 GHz and 5.0 GHz) while the ring reaches 3.6 GHz at typical and 4.5 GHz at
 fast_1p32V_m40C. The duty bench fails in 12 of 20 mismatch samples for that
 reason.
+
+9 Third cut
+===========
+
+The notes below record what the third cut met. Each names the run that
+showed it. Runs marked extracted simulate the ring core from its
+merged-finger extraction (``make layout-merged``).
+
+9.1 The benches damped the ring
+-------------------------------
+
+Every ring bench ran ``tran 2p ... 50n`` from a 20 us power-up, so once the
+ring ran the truncation error let the step grow to about 27 ps, nine points
+a period, and the gear integrator damped the ring. ngspice cannot change the
+maximum step inside one transient, and a power-up at a 2 ps step would take
+10 million steps. The benches now start from the operating point with en low
+(the held ring, its bias settled, found from the guesses in
+``benches/held_bias.inc``) and run the ring at a maximum step of 2 ps, a
+hundredth of the period at 5 GHz (3 ps in the chip bench, whose ring runs at
+a tuning input of 0.6 V). Each bench writes no waveform if the common-mode
+or servo error at enable exceeds the powerup rows' limits, and the post
+script fails a figure whose run took a step over a hundredth of the
+measured period. At typ_1p20V_25C the operating point gave the same bias as
+the 20 us power-up to 0.1 mV (tune bench of 549c848), and the tune bench
+took 1.3 min against 1.1 min. At slow_1p08V_m40C the top of tuning read
+3.62 GHz against 3.50 GHz with the old step. ``make step-check`` reruns tune
+and supply at half the step (section 3 of the sweep record).
+
+9.2 Replica sinks at the wrong drain voltage
+--------------------------------------------
+
+The replica's sinks had their drains on the loads' outputs, about 0.87 V,
+while the ring tails sit near 0.2 V, so at slow_1p08V_m40C the ring carried
+0.744 mA where the replica set 0.968 mA. Each replica load now sits on copies
+of the pair device (gate at the replica's common mode) and of the run switch,
+at the ring's current density. The replica bench prints the ring's tail
+current from the core's ground current less its y sinks, at the balanced
+point with en high: 0.12 % to 0.21 % from the replica's at all four corners.
+
+9.3 The stack at 1.08 V, ss, -40 C
+----------------------------------
+
+M1 carried I_tail/2 + I2 with a Vdsat of 0.249 V against 0.208 V of
+source-drain voltage. The fixes were made in the order below, each measured
+with the replica bench at slow_1p08V_m40C at a tuning input of 1.0 V (the
+worst end); the margins are source-drain voltage less saturation voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - M1 margin
+     - Tail margin
+     - Swing loop
+   * - second cut, replica sinks mended
+     - -0.038 V
+     - 0.030 V
+     - no crossing
+   * - tail 128 fingers for 64
+     - -0.038 V
+     - 0.063 V
+     - no crossing
+   * - run switch 64 um for 32 um
+     - -0.038 V
+     - 0.079 V
+     - no crossing
+   * - M1 six fingers for four
+     - 0.002 V
+     - 0.079 V
+     - no crossing
+   * - common mode at VDD less M1's Vsg plus a follower's, follower
+       biased from pbias
+     - 0.069 V
+     - -0.021 V
+     - no crossing
+   * - follower biased from a narrow copy of M1
+     - 0.059 V
+     - -0.016 V
+     - no crossing
+
+With the common mode referenced to ground, the headroom freed in the tail
+went to the tail alone, and M1 took the whole supply change. With it
+referenced to VDD less M1's headroom, M1 keeps its source-drain voltage over
+supply, and the supply shift fell from 15.07 % to 3.78 % at slow_1p08V_m40C
+(supply bench, schematic, on f19072b). The first follower sat on a fixed
+pbias current, so VDD - vcm grew by 0.03 V from the floor to the top of
+tuning and by more when hot; biased from a copy of M1 it follows M1's
+current, and at typ_1p20V_25C every margin is 0.07 V or more and every loop
+crosses. At the slow corners the stack still does not fit at the top of
+tuning: the tail margin is -0.016 V at -40 C and -0.071 V at 110 C, vb2 is
+0.061 V and 0.053 V, and the swing loop rails there because its first
+stage, whose input sources now sit near the higher common mode, cannot turn
+the tail driver on further (replica bench, schematic, f788311). Doubling
+the tail driver (XT2) gave it the room back at typical and at the floor. The
+three attempts on the common-mode reference and the tail driver are those in
+the table from the fifth row on; the rows stay pending.
+
+9.4 Coupling inside the loads
+-----------------------------
+
+In the second cut's layout x coupled 6.9 fF to y, s2 6.7 fF to y and x
+2.0 fF to s2 in every load, most of it inside M2 and M3, whose full-length
+source and drain contacts ran beside each other. The loads are redrawn with
+x on the left beside the supply, out, s2 and y on the right with a grounded
+shield between s2 and y, RY between the y and s2 resistor heads, and M2 and
+M3 contacted over the middle 30 % and 40 % of each finger. The worst pair is
+now 1.33 fF (``make -f layout/layout.mk layout-coupling``). A folded ring
+(stages 1 and 2 over 4 and 3) was not drawn: with a stage 21.4 um wide and
+79 um tall it would lengthen the 2 to 3 and 4 to 1 links to about 75 um.
+
+9.5 Merged fingers read fast with ng
+------------------------------------
+
+Magic's netlist of the core has one device a finger and ran 2.8 times
+slower than the schematic. Written with each set of parallel fingers as one
+device of ng fingers, it ran 14 % fast (4.28 GHz against 3.73 GHz at the top
+of tuning, typ_1p20V_25C), because the kit's model scales a fringe
+capacitance by 1/ng: four 8 um fingers have 42.0 fF of gate capacitance,
+and one w=32u ng=4 device 32.4 fF. Written as m copies of one finger it gave
+Magic's figures to 0.2 % at the schematic's speed, and that form is the one
+the sign-off simulates. The schematics use ng and so leave out part of that
+fringe capacitance, but with their wire estimates they read 7 % slow at the
+top of tuning (3.36 GHz against 3.61 GHz extracted, typ_1p20V_25C).

@@ -8,7 +8,9 @@ reviews of its revision found R12 to R21. The second cut changed the revised
 partition in one point, I_X following the tuning current rather than the
 tail, and that change was reviewed after it was built (C rows). The table
 below lists every finding with its failing case, its severity, the fix and
-the test or run that covers it. A finding whose part is not built yet names
+the test or run that covers it. A review of the second cut on transistors
+found T1 to T9, and the third cut's change of the common-mode reference and
+enable path was reviewed before it was built (U rows). A finding whose part is not built yet names
 that part and stands on the pending list. Rows of the first cut (R1 to S2)
 describe the first cut where the second cut has replaced a part.
 
@@ -336,3 +338,119 @@ describe the first cut where the second cut has replaced a part.
      - weakens the stretch row
      - Not built yet.
      - The noise bench is not built (pending).
+   * - T1
+     - Every ring bench ran a 2 ps print step with a 50 ns maximum, so the
+       running ring took nine points a period and the integrator damped it:
+       the extracted core at slow_1p08V_m40C, 1.0 V, read dead where a 2 ps
+       step gives 4.00 GHz.
+     - breaks tune, swing and start-up figures
+     - Hold phase from the held ring's operating point, ring phase at a 2 ps
+       maximum step (3 ps in the chip bench); the post script fails a run
+       whose step exceeds a hundredth of the measured period (design note
+       9.1).
+     - ``step_check`` in every ring bench's post script
+       (``test_step_check_*``); ``make step-check`` (tune and supply at half
+       the step, typical and slow_1p08V_m40C).
+   * - T2
+     - The replica's sinks sat at 0.87 V while the ring tails sat at 0.21 V,
+       so the ring carried 0.744 mA where the replica set 0.968 mA.
+     - breaks supply_shift and the swing target
+     - Each replica load on copies of the pair device and run switch (design
+       note 9.2).
+     - ``replica.tail_match_pct`` (row ``tail_tracking``, 3 % or less).
+   * - T3
+     - M1 in triode at 1.08 V, ss, -40 C (Vdsat 0.249 V against 0.208 V), and
+       the ground-referenced common mode gave M1 the whole supply change.
+     - breaks supply_shift and the swing loop
+     - Tail 128 fingers, run switch 64 um, M1 six fingers, common mode at VDD
+       less M1's headroom (design note 9.3). The tail margin at the top of
+       tuning at the slow corners is still short.
+     - ``replica.m1_sat_margin_v`` and ``replica.tail_sat_margin_v`` (rows
+       ``m1_saturation``, ``tail_saturation``); ``supply.shift_pct``.
+   * - T4
+     - The swing loop's opened loads never reached the 75 mV reference at
+       slow_1p08V_m40C, so the loop railed.
+     - breaks replica_stability
+     - T3's headroom and a doubled tail driver bring the crossing back at
+       typical, fast and the floor of tuning; at the top of tuning at the
+       slow corners the loop still rails (design note 9.3).
+     - ``replica.pm_deg``, ``replica.crossings_missing``.
+   * - T5
+     - In each drawn load x coupled 6.9 fF to y, s2 6.7 fF to y and x 2.0 fF
+       to s2, cutting the loop gain from 1.76 to 1.40.
+     - weakens start-up and swing
+     - Loads redrawn with spacing, a grounded shield and short contacts on M2
+       and M3; worst pair 1.33 fF (design note 9.4). No folded ring, which
+       would lengthen two links.
+     - ``make -f layout/layout.mk layout-coupling`` (``scripts/coupling.py``,
+       ``tests/test_coupling.py``).
+   * - T6
+     - With en tied high through a supply ramp the kick fired on no edge: a
+       wrong-mode wave, then a still ring that started from residue.
+     - breaks start-up at power-on
+     - See the poweron row of design note 9.6.
+     - ``poweron`` bench (row ``poweron_mode``).
+   * - T7
+     - sf and fs at 1.08 V, -40 C and fs at 1.32 V, 110 C were not run.
+     - hides failures
+     - Added to ``make crossings``.
+     - ``make crossings``, recorded in the sweep record.
+   * - T8
+     - The locked tuning and swing rows and their samples ran on the
+       schematic, with the extraction in a copied configuration.
+     - hides extraction failures
+     - The ring core's layout and its merged-finger extraction are in
+       ``signoff/hanvoc.toml``; the copied configuration is gone (design
+       note 9.5).
+     - Every bench of ``signoff/hanvoc.toml``; signoff matches the merged
+       netlist to the schematic and checks its capacitance.
+   * - T9
+     - ``scripts/layout_png.py`` named a machine path for the kit.
+     - breaks the picture on another machine
+     - Taken from PDK_ROOT, with an error when it is unset.
+     - ``make -f layout/layout.mk layout-png`` in a clean clone.
+   * - U1
+     - The stack sum at ss, 1.08 V, -40 C with two 0.03 V margins needs 1.14
+       V to 1.20 V; widening M1 to close it lowers the top of tuning and
+       brings back a 45 degree lead point of the load (the twin mode).
+     - blocks the design
+     - M1 widened by half only, common mode at VDD less M1's headroom. The
+       tail margin at the top of tuning at the slow corners stays short and
+       pending (design note 9.3).
+     - ``replica`` rows ``m1_saturation``, ``tail_saturation``;
+       ``startup.mode_ok`` and ``tune`` on the extracted core.
+   * - U2
+     - A reference at VDD less M1's overdrive leaves no room for the crest of
+       the swing, so M1 leaves saturation each cycle.
+     - breaks the saturation requirement at the crest
+     - None yet: the rows judge the balanced point, as the headroom rows
+       always have.
+     - No bench judges the crest (pending, ``crest_headroom``).
+   * - U3
+     - A ready signal from the start-up branch fires at about 0.86 V on a
+       slow ramp, never re-fires after a supply dip, and a 10 ns ramp fires
+       it before the loops settle.
+     - breaks start-up at power-on
+     - See design note 9.6.
+     - ``poweron`` bench (1 us ramp); slow ramps and dips are not run
+       (pending, ``poweron_cases``).
+   * - U4
+     - The plan's row of at most 10 mV of common-mode move over supply
+       cannot hold with a VDD-referenced common mode.
+     - conflicts with the plan
+     - The plan's row is retired (it was not a signoff row); the tail current
+       over supply is held by the replica, whose sinks now sit where the
+       ring's do.
+     - ``replica.tail_match_pct`` at every corner; ``supply.shift_pct``.
+   * - U5
+     - The 3 % tail-tracking row fails over mismatch (sigma 1.4 % to 1.8 %).
+     - breaks the new row under samples
+     - The row is judged at the corners without samples.
+     - ``replica.tail_match_pct`` (no samples).
+   * - U6
+     - Doubling the tail doubles the gate load on the tail line and can cut
+       the swing loop's margin.
+     - weakens a margin
+     - The tail diode doubled with the tail; the loop's margin is printed at
+       both tuning ends at every corner.
+     - ``replica.pm_deg`` (row ``replica_stability``).
