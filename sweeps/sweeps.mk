@@ -28,7 +28,7 @@ SWEEPS_STAMP = { date -u '+run %Y-%m-%d %H:%M UTC'; \
 # Mismatch: seeds 1 to MISMATCH_SAMPLES of the tune bench, both tuning ends
 # ------------------------------------------------------------------------------
 
-mismatch: logic
+mismatch: all
 	mkdir -p $(SWEEPS_DIR)
 	$(SWEEPS_STAMP) > $(SWEEPS_DIR)/mismatch.txt
 	signoff sim signoff/hanvoc.toml tune --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) \
@@ -43,7 +43,7 @@ mismatch: logic
 
 # The longest benches come first in CROSSING_BENCHES, so that they do not
 # run alone at the end.
-crossings: logic
+crossings: all
 	signoff validate $(CROSSING_CONFIG)
 	rm -rf $(SWEEPS_DIR)/crossings
 	mkdir -p $(SWEEPS_DIR)/crossings
@@ -67,7 +67,7 @@ crossings: logic
 STEP_CORNERS ?= typ_1p20V_25C,slow_1p08V_m40C
 STEP_HALF    ?= 1p
 
-step-check: logic
+step-check: all
 	mkdir -p $(SWEEPS_DIR)
 	rm -rf $(SWEEPS_DIR)/step
 	$(SWEEPS_STAMP) > $(SWEEPS_DIR)/step_check.txt
