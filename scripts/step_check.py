@@ -7,7 +7,8 @@
 """Compare the figures of the same benches run at a maximum step and at half of it.
 
 Each run folder is signoff sim's (SPEC/BENCH/CORNER/post.log, the post
-script's output). A figure whose name ends in _pct is itself a percentage and
+script's output); signoff sim --at tmax=1p names the fine runs'
+folders CORNER_tmax_1p. A figure whose name ends in _pct is itself a percentage and
 is compared in points; every other figure by its change in percent. Any change
 over the limit, a missing run, or a figure that is missing or unreadable in
 either run fails.
@@ -54,12 +55,12 @@ def change(name, coarse, fine):
     return abs(fine - coarse) / abs(coarse) * 100
 
 
-def compare(coarse_dir, fine_dir, benches, corners, limit):
+def compare(coarse_dir, fine_dir, benches, corners, limit, fine_suffix=""):
     rows, failures = [], []
     for bench in benches:
         for corner in corners:
             coarse = read_figures(os.path.join(coarse_dir, "spec", bench, corner, "post.log"))
-            fine = read_figures(os.path.join(fine_dir, "spec", bench, corner, "post.log"))
+            fine = read_figures(os.path.join(fine_dir, "spec", bench, corner + fine_suffix, "post.log"))
             if set(coarse) != set(fine):
                 raise StepCheckError(f"{bench} at {corner}: figures differ between the runs "
                                      f"({sorted(set(coarse) ^ set(fine))})")
@@ -78,9 +79,12 @@ def main(argv=None):
     parser.add_argument("--benches", nargs="+", required=True)
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--limit", type=float, default=0.5)
+    parser.add_argument("--fine-suffix", default="",
+                        help="ending of the fine runs' corner folders, as signoff sim --at names them")
     args = parser.parse_args(argv)
     try:
-        rows, failures = compare(args.coarse_dir, args.fine_dir, args.benches, args.corners, args.limit)
+        rows, failures = compare(args.coarse_dir, args.fine_dir, args.benches, args.corners, args.limit,
+                                 args.fine_suffix)
     except StepCheckError as error:
         print(f"step_check: {error}", file=sys.stderr)
         return 1

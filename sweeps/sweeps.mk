@@ -78,5 +78,5 @@ step-check: all
 	  --at tmax=$(STEP_HALF) --out $(SWEEPS_DIR)/step/fine > $(SWEEPS_DIR)/step_fine.log 2>&1 \
 	  || echo "signoff sim at half the step ended with exit $$?" >> $(SWEEPS_DIR)/step_check.txt
 	$(PYTHON) scripts/step_check.py $(SWEEPS_DIR)/step/coarse $(SWEEPS_DIR)/step/fine \
-	  --benches tune supply --corners $(subst $(comma), ,$(STEP_CORNERS)) \
+	  --benches tune supply --corners $(subst $(comma), ,$(STEP_CORNERS)) --fine-suffix _tmax_$(STEP_HALF) \
 	  >> $(SWEEPS_DIR)/step_check.txt 2>&1; status=$$?; cat $(SWEEPS_DIR)/step_check.txt; exit $$status

@@ -58,3 +58,12 @@ def test_cli_fails_on_a_move(capsys):
     status = step_check.main([os.path.join(CASES, "coarse"), os.path.join(CASES, "moved"),
                               "--benches", "tune", "--corners", "typ"])
     assert status == 1
+
+
+def test_fine_runs_under_the_suffixed_corner():
+    rows, failures = step_check.compare(os.path.join(CASES, "coarse"), os.path.join(CASES, "suffixed"),
+                                        ["tune"], ["typ"], 0.5, "_tmax_1p")
+    assert len(rows) == 3 and failures == []
+    with pytest.raises(step_check.StepCheckError):
+        step_check.compare(os.path.join(CASES, "coarse"), os.path.join(CASES, "suffixed"),
+                           ["tune"], ["typ"], 0.5)
