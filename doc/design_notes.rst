@@ -687,7 +687,9 @@ measured period. At typ_1p20V_25C the operating point gave the same bias as
 the 20 us power-up to 0.1 mV (tune bench of 549c848), and the tune bench
 took 1.3 min against 1.1 min. At slow_1p08V_m40C the top of tuning read
 3.62 GHz against 3.50 GHz with the old step. ``make step-check`` reruns tune
-and supply at half the step (section 3 of the sweep record).
+and supply at half the step at typ_1p20V_25C and slow_1p08V_m40C on the
+extracted core. On commit 201999c no figure moved by more than 0.055 %
+(section 3 of the sweep record).
 
 9.2 Replica sinks at the wrong drain voltage
 --------------------------------------------

@@ -2,8 +2,8 @@
 Hanvoc sweeps outside CI
 =========================
 
-Two make targets in ``sweeps/sweeps.mk`` run sweeps that are too long for CI:
-``make mismatch`` and ``make crossings``. Their results are recorded here,
+Three make targets in ``sweeps/sweeps.mk`` run sweeps that are too long for
+CI: ``make mismatch``, ``make crossings`` and ``make step-check``. Their results are recorded here,
 misses included. Each target writes a stamp (date, commit and the files under
 ``spice``, ``benches``, ``scripts``, ``signoff`` and ``sweeps`` that differ
 from it) and its table to ``build/sweeps/mismatch.txt`` or
@@ -280,3 +280,49 @@ bias_loop_crossings  <= 0      1 MISSED
 Both misses are at a tuning input of 1.0 V: vb2 fell to 0.093 V, and the
 swing loop's gain stayed below 1 at every frequency, as at typical
 (``signoff/pending``), so replica_stability is its margin at 0.2 V alone.
+
+3 Step check
+============
+
+``make step-check`` runs the tune and supply benches at typ_1p20V_25C and
+slow_1p08V_m40C twice, at the benches' own maximum step (2 ps) and at half of
+it (``--at tmax=1p``), on the ring core's merged-finger extraction::
+
+    signoff sim signoff/hanvoc.toml tune supply --corner typ_1p20V_25C,slow_1p08V_m40C --samples 0 -j 4 --out build/sweeps/step/coarse
+    signoff sim signoff/hanvoc.toml tune supply --corner typ_1p20V_25C,slow_1p08V_m40C --samples 0 -j 4 --at tmax=1p --out build/sweeps/step/fine
+    python3 scripts/step_check.py build/sweeps/step/coarse build/sweeps/step/fine --benches tune supply --corners typ_1p20V_25C slow_1p08V_m40C --fine-suffix _tmax_1p
+
+``scripts/step_check.py`` fails when halving the step moves any figure by
+more than 0.5 % (a figure in percent by more than 0.5 points), or when a run
+or a figure is missing in either set. The record goes to
+``build/sweeps/step_check.txt``. Each signoff sim ends with exit 1 because
+i2_supply misses its row in both sets, which the recipe records and goes on.
+
+3.1 Record on commit 201999c
+----------------------------
+
+Run 2026-12-24 15:57 UTC on commit 201999c with no file under ``spice``,
+``benches``, ``scripts``, ``signoff`` or ``sweeps`` changed, in about 19
+minutes at ``SWEEPS_JOBS=4``. The target failed the first time: signoff
+names the half-step runs' folders ``CORNER_tmax_1p``, and the comparison
+looked for ``CORNER``. The script was given ``--fine-suffix`` (commit
+109aa4e) and run again by hand on the same run folders. No figure moved by
+more than 0.055 % (exit 0).
+
+====== =============== ============ ====== ========= ========
+bench  corner          figure       step   half step change
+====== =============== ============ ====== ========= ========
+tune   typ_1p20V_25C   f_low_ghz    1.5881 1.5883    0.014 %
+tune   typ_1p20V_25C   f_high_ghz   3.6072 3.6091    0.053 %
+tune   typ_1p20V_25C   swing_mv     713.18 713.17    0.001 %
+tune   slow_1p08V_m40C f_low_ghz    1.6666 1.6669    0.017 %
+tune   slow_1p08V_m40C f_high_ghz   3.6804 3.6824    0.055 %
+tune   slow_1p08V_m40C swing_mv     647.99 648.00    0.001 %
+supply typ_1p20V_25C   shift_pct    3.5219 3.5263    0.004 pt
+supply typ_1p20V_25C   i2_shift_pct 2.3386 2.1808    0.158 pt
+supply slow_1p08V_m40C shift_pct    4.2284 4.2353    0.007 pt
+supply slow_1p08V_m40C i2_shift_pct 2.8791 2.7637    0.115 pt
+====== =============== ============ ====== ========= ========
+
+The top of tuning at slow_1p08V_m40C, which the second cut's benches found
+dead, reads 3.680 GHz with 648 mV of swing at both steps.
