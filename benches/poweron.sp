@@ -12,8 +12,8 @@
 .param tramp=1u
 .param tlimit=3u
 .param tfine=2p
-.param tlead=2n
-.param tspan=70n
+.param tlead=20n
+.param tspan=50n
 .param tsave=60n
 .csparam tsave={tsave}
 .csparam tspan={tspan}
@@ -48,74 +48,68 @@ rtick tick   0   1k
 * 5 GHz, while the ring runs, but a 2 ps step over the whole power-up would
 * take about 45 min, and steps much over 5 ns stop the solver in the bias
 * loops' settling ("timestep too small"). The first run, at a 5 ns maximum
-* step, finds when the gate's windows are first all met (g falls), before
-* the latch, the kick and the ring make fast edges. The second is the same
-* run, with vtick's pulses starting tlead before that time: the solver
-* steps onto every corner of a pulse, 3.5 ps apart, which holds its step
-* under 1.9 ps from there on; a stop and resume would lose that. It runs
-* tspan past the time the windows are met, which holds the filter time and
-* the 32 ns after ring_en that the mode check reads, and saves from tsave
-* before it.
+* step, finds when ring_en rises. The second is the same run, with vtick's
+* pulses starting tlead before that time, which holds the gate's filter
+* time: the solver steps onto every corner of a pulse, 3.5 ps apart, which
+* holds its step under 1.9 ps from there on; a stop and resume would lose
+* that. It runs tspan past the first run's rise of ring_en, which holds the
+* 32 ns after it that the mode check reads, and saves from tsave before
+* it. The post script fails the run if ring_en rises before the fine steps
+* start. Near the kick the solver takes steps of 1e-20 s, so the times are
+* written with 16 digits.
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 
-* first run, up to the first time that the windows are all met. g is also
-* low at the start, when every node sits at 0 V, so the stop asks for alive,
-* an input of the gate, as well.
-save xdut.xrdy.g xdut.xrdy.alive
-stop when v(xdut.xrdy.g) lt $&vhalf when v(xdut.xrdy.alive) gt $&vhalf
+* first run, up to the rise of ring_en
+save xdut.ring_en
+stop when v(xdut.ring_en) gt $&vhalf
 tran 1n $&tlimit 0 5n uic
 let last = length(time) - 1
-let tmet = time[last]
-let met = (v(xdut.xrdy.g)[last] lt vhalf) and (v(xdut.xrdy.alive)[last] gt vhalf)
-let ts = tmet - tlead
-let t0 = tmet - tsave
-let t1 = tmet + tspan
+let tfire = time[last]
+let fired = v(xdut.ring_en)[last] gt vhalf
+let ts = tfire - tlead
+let t0 = tfire - tsave
+let t1 = tfire + tspan
 * the first run's results are kept in shell variables, because its plot
 * is destroyed before the second run and each run has a plot of its own
-set met = "$&met"
-set tmet = "$&tmet"
+set fired = "$&fired"
+set tfire = "$&tfire"
 set tswitch = "$&ts"
 set tsave = "$&t0"
 set tstop = "$&t1"
-echo "poweron: first run ends at $tmet s, windows met $met"
+echo "poweron: first run ends at $tfire s, ring_en high $fired"
 delete all
 destroy all
 
-if $met
-  * the same run, fine from tlead before the windows are met
+if $fired
+  * the same run, fine from tlead before ring_en rises
   alter @vtick[pulse] = [ 0 1 $tswitch 3.5p 3.5p 3.5p 14p ]
   save xdut.ring_en xdut.xrep.oc xdut.xrep.vcm xdut.ysum xdut.yref
   +    xdut.p1 xdut.n1 xdut.p2 xdut.n2 xdut.p3 xdut.n3 xdut.p4 xdut.n4
   tran 1n $tstop $tsave 5n uic
-  let last = length(time) - 1
-  let fired = v(xdut.ring_en)[last] gt vhalf
-  if fired
-    let p1 = v(xdut.p1)
-    let n1 = v(xdut.n1)
-    let p2 = v(xdut.p2)
-    let n2 = v(xdut.n2)
-    let p3 = v(xdut.p3)
-    let n3 = v(xdut.n3)
-    let p4 = v(xdut.p4)
-    let n4 = v(xdut.n4)
-    let oc = v(xdut.xrep.oc)
-    let vcm = v(xdut.xrep.vcm)
-    let ysum = v(xdut.ysum)
-    let yref = v(xdut.yref)
-    let ring_en = v(xdut.ring_en)
-    let fine_from = time * 0 + $tswitch
-    let band_low = time * 0 + 1.1e9
-    let band_high = time * 0 + 5.3e9
-    let step_limit = time * 0 + tfine
-    wrdata poweron.dat oc vcm ysum yref ring_en p1 n1 p2 n2 p3 n3 p4 n4
-    +      fine_from band_low band_high step_limit
-  else
-    echo "poweron: ring_en did not rise by $tstop s, no waveform written"
-  end
+  let p1 = v(xdut.p1)
+  let n1 = v(xdut.n1)
+  let p2 = v(xdut.p2)
+  let n2 = v(xdut.n2)
+  let p3 = v(xdut.p3)
+  let n3 = v(xdut.n3)
+  let p4 = v(xdut.p4)
+  let n4 = v(xdut.n4)
+  let oc = v(xdut.xrep.oc)
+  let vcm = v(xdut.xrep.vcm)
+  let ysum = v(xdut.ysum)
+  let yref = v(xdut.yref)
+  let ring_en = v(xdut.ring_en)
+  let fine_from = time * 0 + $tswitch
+  let band_low = time * 0 + 1.1e9
+  let band_high = time * 0 + 5.3e9
+  let step_limit = time * 0 + tfine
+  wrdata poweron.dat oc vcm ysum yref ring_en p1 n1 p2 n2 p3 n3 p4 n4
+  +      fine_from band_low band_high step_limit
 else
-  echo "poweron: the gate's windows were not all met within $&tlimit s, no waveform written"
+  echo "poweron: ring_en did not rise within $&tlimit s, no waveform written"
 end
 .endc
 
