@@ -329,7 +329,7 @@ lower, and vb2 at slow_1p08V_110C and the ring's start at the top of tuning
 there want it higher.
 
 6.11 Two instance names used twice in the replica
-------------------------------------------------
+-------------------------------------------------
 
 The replica's start-up branch reused XSL and XSH, the names of the opened
 loads' sinks. A plain ngspice run of such a subcircuit stops with an error
@@ -559,7 +559,7 @@ c2c holds 48 % to 52 % from 0.27 GHz to 4.0 GHz at ss, -40 C, and to
 span is not reached at the slow corners.
 
 7.7 Supply shift at slow_1p08V_m40C
-----------------------------------
+-----------------------------------
 
 At slow_1p08V_m40C the frequency falls by 14 % from 1.08 V to 1.32 V at
 tuning inputs of 0.2 V and 0.6 V, and by 2 % at 1.0 V. The stage common mode
@@ -786,3 +786,105 @@ Magic's figures to 0.2 % at the schematic's speed, and that form is the one
 the sign-off simulates. The schematics use ng and so leave out part of that
 fringe capacitance, but with their wire estimates they read 7 % slow at the
 top of tuning (3.36 GHz against 3.61 GHz extracted, typ_1p20V_25C).
+
+9.6 Power-on with en tied high: the bias-ready gate
+---------------------------------------------------
+
+The start kick fired only on a rising edge of en. With en tied high through
+a 1 us supply ramp the ring ran in a slow wrong mode at 0.8 us, then held
+still, and started late from residue alone (finding T6). The fix asked for
+is a kick that fires when the bias is ready as well.
+
+The first cut (not committed) was a block, ``bias_ready``, that holds an
+internal ring_en (en and ready) at the core's enable, the c2c's bias switch
+and the divider's bias switch, where ready is a latch set once an NMOS
+window on the replica's closed output against its reference (oc against
+vcm) and a PMOS window on the servo's summing node against its reference
+(ysum against yref) have both held for a filter time of about 15 ns. The
+power-on bench ramps VDD and ibias from 0 V over 1 us with en tied to VDD
+through 50 ohm. At typ_1p20V_25C, on a working copy of commit 53247cb,
+ring_en rose at 0.69 us with VDD at 0.84 V, while ysum and yref both sat
+near 1 mV and oc within 10 mV of vcm: both windows are met in the dead
+state of the loops, so the gate fired before the bias was up. With the
+gate in, the tune bench at typ_1p20V_25C gave 1.590 GHz, 3.611 GHz and
+712 mV, against 1.588 GHz, 3.607 GHz and 713 mV without it.
+
+The change was then reviewed before a second cut (V rows of the review
+table). The review found that a latch cleared only by the loss of supply
+brings the fault back when it powers up set, after a dip that does not
+reach 0 V, and when ibias drops and returns; that a slow ramp can meet both
+windows a little above the common mode with M1 in triode; and that a window
+that never closes at some corner or seed would stop the clock altogether,
+where before it cost one figure.
+
+Operating points of the held ring with the first cut in (DC runs of the
+tune bench's circuit at typical, the three CI corners, sf_1p08V_m40C,
+fs_1p08V_m40C and fs_1p32V_110C, tuning inputs 0.2 V and 1.0 V) gave two
+figures for the second cut. yref sits at 35 mV to 40 mV at the floor of
+tuning and 159 mV to 182 mV at the top, against about 1 mV in the dead
+state. VDD less vcm is 0.23 V to 0.38 V at every one of them: with the
+common mode referenced to VDD, vcm follows the supply down a ramp, so the
+review's supply term (VDD at least 0.15 V above vcm) cannot see a low
+supply.
+
+The second cut, the one committed, adds a liveness term: a PMOS pair
+compares yref with vfl, about 15 mV made by one pbias unit in a kit rppd
+resistor, and two current comparisons follow it, each against one unit,
+the second on a device that matches the pair's loads so that both switch
+where the pair is balanced. Built first with the yref side copied against
+half the tail, the term read alive with the supply at 0.5 V to 0.7 V,
+because a starved pair passes no current on either side; it now copies the
+vfl side, so a starved pair, or bias lines that carry nothing, read dead.
+A first sizing with a 0.5 um wide unit and 0.5 um long loads switched near
+35 mV instead of 15 mV: the narrow unit gave less than its share, and the
+copy at another drain voltage than its diode gave more. While the term reads
+dead it clears the latch, and the clear beats a long-channel keeper. The
+gate reads alive and ready at the held ring's operating point at all seven
+corners above and at both tuning ends, and at each of ten mismatch seeds of
+the tune bench at typ_1p20V_25C (1.50 GHz to 1.64 GHz and 3.51 GHz to
+3.65 GHz, signoff sim of the working copy that became commit 99f5be4).
+
+The power-on bench runs in two parts (``benches/poweron.sp``): a run at a
+5 ns maximum step finds when ring_en rises, and the same run again holds
+its step under 1.9 ps from 20 ns before that time by a pulse source on a
+node of its own, whose corners the solver must step on.
+A 2 ps step over the whole ramp would take about 45 minutes a corner (100 ns
+took 2.2 minutes at typical), longer steps than about 5 ns stopped the
+solver in the loops' settling, and a maximum step cannot be changed inside
+one run: resuming with ngspice's nostepsizelimit unset left steps of 229 ps,
+and a stop and resume in the pulsed part let the step jump to the corners,
+3.5 ps and 7.2 ps. The mode is judged 20 ns after ring_en rises, as the
+review asked (V5); the loops' errors at that moment are printed beside it.
+The first version of the bench started the fine steps 2 ns before the
+gate's inputs were first all met and ran 70 ns past it. In ``make
+crossings`` on commit 99f5be4 it gave no value at two corners: at
+slow_rcbcs_1p08V_110C the inputs were met at 1.594 us but broke again within
+the filter time, and ring_en had not risen by the end of the run; at
+fast_rcwcs_1p32V_m40C the solver took steps of about 1e-20 s near 1.579 us,
+which wrdata's default eleven digits wrote as equal times, and the reader
+refused the record. The bench now keys on ring_en in its first run and
+writes sixteen digits. signoff sim of the poweron bench with the gate of
+commit 99f5be4 and the first version of the bench gave:
+
+=============== ======== ======== =========== ==== ========== ========
+corner          enable   cm error servo error mode full swing f
+=============== ======== ======== =========== ==== ========== ========
+typ_1p20V_25C   1.600 us 43.7 mV  0.003 mV    1    0.88 ns    3.36 GHz
+slow_1p08V_m40C 2.027 us 25.2 mV  0.088 mV    1    0.88 ns    3.39 GHz
+slow_1p08V_110C 1.684 us 99.9 mV  7.6 mV      1    2.85 ns    2.72 GHz
+fast_1p32V_m40C 1.451 us 27.4 mV  0.27 mV     1    0.78 ns    3.69 GHz
+=============== ======== ======== =========== ==== ========== ========
+
+The frequency is read 20 ns to 32 ns after enable, while the loops still
+settle, so it is not the settled frequency at a tuning input of 0.6 V
+(2.44 GHz at typical). At slow_1p08V_110C the common-mode loop was still in
+its overshoot when the gate fired (oc 100 mV from vcm and ysum 7.6 mV from
+yref at enable): the windows held through the filter time while the loop
+swung through them. The ring still started in its mode.
+
+Not built: the ground-side supply term, the timeout that would set ready
+when a window never closes, the slow ramps, dips and ibias steps of V1 and
+V2, the logic's hold until ring_en (V6) and a bound on the gate's latency
+after the loops settle. They stand in ``signoff/pending`` under
+``poweron``. This is the second attempt at the gate; the row poweron_mode
+is met at the four CI corners.

@@ -10,10 +10,13 @@ from it) and its table to ``build/sweeps/mismatch.txt`` or
 ``build/sweeps/crossings.txt``, and fails when a figure is missing or out of
 its limit. ``SWEEPS_JOBS`` (default 2) sets how many ngspice runs go at once.
 
-The full sweeps were run once on commit 33fa5c1 (sections 1.2 and 2.2),
+The full sweeps were run once on commit 33fa5c1 (sections 1.3 and 2.2),
 both at ``SWEEPS_JOBS=3`` and side by side, the mismatch sweep again on
-commit 17c7cb7 with the half-scale replica (section 1.1), and the crossings
-again on commit 011a485 with the mended c2c and divider (section 2.1). The small trials of the targets
+commit 17c7cb7 with the half-scale replica (section 1.2) and on commit
+53247cb, the third cut on its extracted core (section 1.1), and the crossings
+again on commit 011a485 with the mended c2c and divider (section 2.2) and
+on commit 53247cb at seven corners (section 2.1), and the power-on bench alone
+on commit be7948b (section 2.5). The small trials of the targets
 on an earlier circuit are kept below them and are not a record of this
 circuit.
 
@@ -36,11 +39,42 @@ the design targets of 2.5 % for frequency and 10 % for swing. A sample with a
 missing or unreadable figure stops it with exit 2 and no statistics; a missed
 target gives exit 1.
 
-One tune run (both tuning ends, each after a 20 us power-up) took 2.1 to
-2.6 min with two runs at once, so the 31 runs take about 35 min at
-``SWEEPS_JOBS=2`` and about 25 min at 3.
+The 31 runs took about 20 min at ``SWEEPS_JOBS=3`` in the record of section
+1.1 (both tuning ends a run, each from the held ring's operating point).
 
-1.1 Record on commit 17c7cb7
+1.1 Record on commit 53247cb
+----------------------------
+
+Run 2026-12-24 16:29 UTC in the working checkout of commit 53247cb (third
+cut: replica sinks under copies of the pair and run switch, the common mode
+referenced to VDD less M1's headroom, the ring core from its merged-finger
+extraction, a 2 ps maximum step while the ring runs), with no file under
+``spice``, ``benches``, ``scripts``, ``signoff`` or ``sweeps`` changed, in
+about 20 minutes::
+
+    make mismatch SWEEPS_JOBS=3
+
+Every seed gave a figure. The target failed (exit 1): the frequency at a
+tuning input of 0.2 V misses its 2.5 %; the top of tuning and the swing
+meet theirs. The swing's sigma fell from 14.0 % (section 1.2) to 7.8 % with
+the third cut; which of its changes narrowed it was not run apart. The ranges were read from
+the same ``post.log`` files by a numpy run of ``scripts/mismatch.py``'s
+reader.
+
+========== ======= ====== ========== ====== ===============
+figure     samples mean   sigma/mean target range
+========== ======= ====== ========== ====== ===============
+f_low_ghz  30      1.576  5.49 %     2.5 %  1.336 to 1.742
+f_high_ghz 30      3.579  2.41 %     2.5 %  3.431 to 3.827
+swing_mv   30      705.7  7.81 %     10 %   604.0 to 817.2
+========== ======= ====== ========== ====== ===============
+
+The run without mismatch gave 1.588 GHz, 3.607 GHz and 713 mV. Every seed
+meets the locked rows (tune_low at most 2.3 GHz, tune_high at least 2.8 GHz,
+swing at least 300 mV). The spread at the bottom of tuning was not traced
+to its devices in this run; it stands in ``signoff/pending``.
+
+1.2 Record on commit 17c7cb7
 ----------------------------
 
 Run 2026-12-24 06:19 UTC on a clean clone of commit 17c7cb7 (replica at
@@ -67,7 +101,7 @@ Halving the replica's mismatch narrowed the frequency spread little. The
 ring's own devices were not run alone to show how much of the rest is
 theirs.
 
-1.2 Record on commit 33fa5c1
+1.3 Record on commit 33fa5c1
 ----------------------------
 
 Run 2026-12-24 03:07 UTC, commit 33fa5c1 with no file under ``spice``,
@@ -92,7 +126,7 @@ f_high_ghz 29      3.265  3.00 %     2.5 %  3.075 to 3.446
 swing_mv   29      715.8  12.7 %     10 %   461.5 to 863.8
 ========== ======= ====== ========== ====== ===============
 
-1.3 Trial of the target, 3 seeds (not the record)
+1.4 Trial of the target, 3 seeds (not the record)
 -------------------------------------------------
 
 Run 2026-12-24 00:56 UTC on commit d575321 with the uncommitted edits above,
@@ -149,6 +183,9 @@ slow_1p08V_m40C       ss      1.08 V -40 C  wcs       slow and cold; the locked 
 fast_1p08V_110C       ff      1.08 V 110 C  bcs       fast and hot at the low supply
 slow_rcbcs_1p08V_110C ss      1.08 V 110 C  bcs       passives against transistors
 fast_rcwcs_1p32V_m40C ff      1.32 V -40 C  wcs       passives against transistors
+sf_1p08V_m40C         sf      1.08 V -40 C  wcs       slow NMOS, fast PMOS, low and cold
+fs_1p08V_m40C         fs      1.08 V -40 C  wcs       fast NMOS, slow PMOS, low and cold
+fs_1p32V_110C         fs      1.32 V 110 C  bcs       fast NMOS, slow PMOS, high and hot
 ===================== ======= ====== ====== ========= ===============================
 
 The two passive crossings are slow_1p08V_110C and fast_1p32V_m40C with only
@@ -162,14 +199,63 @@ largest with the strongest. slow_1p08V_m40C is a locked corner, at which
 CI already runs tune, replica, powerup, supply, restart and chip, and
 ``make other-corners`` startup and duty.
 
-The default benches are replica, powerup, startup, tune, duty and chip:
+The default benches are replica, powerup, startup, tune, duty, poweron and chip (poweron since section 2.5):
 chip is the only bench that judges the divider (main_corners), and duty the
-only one that judges the c2c. By the run times in ``doc/bench_times.rst``
-one corner takes about 5 min without chip and 10 to 14 min more with it, so
-the 24 runs take roughly 45 min at ``SWEEPS_JOBS=2``. supply and restart
+only one that judges the c2c. The 42 runs of seven corners took about 23 min at ``SWEEPS_JOBS=5`` (section
+2.1), most of it the seven chip runs of 9 to 16 min each. supply and restart
 have rows in the configuration and can be added to ``CROSSING_BENCHES``.
 
-2.1 Record on commit 011a485
+2.1 Record on commit 53247cb
+----------------------------
+
+Run 2026-12-24 16:50 UTC in the working checkout of commit 53247cb (third
+cut, the ring core from its merged-finger extraction), with no file under
+``spice``, ``benches``, ``scripts``, ``signoff`` or ``sweeps`` changed, in
+about 23 minutes, beside the last runs of the mismatch sweep::
+
+    make crossings SWEEPS_JOBS=5
+
+Every run gave its figures. The target failed (exit 1): 14 of 140 figures
+missed, all of them in the stack's headroom at the top of tuning and in the
+swing loop that rails there, the rows that stand in ``signoff/pending``
+(design note 9.3). Every locked row is met at all seven corners, on the
+extracted core. replica_stability, which had no value at slow_1p08V_m40C
+in section 2.2, now has one at every corner, though one bias loop still
+has no crossing at four of them.
+
+==================== ============ =============== ================ ===================== ===================== =============== ============== =============
+row                  limit        slow_1p08V_m40C fast_1p08V_110C  slow_rcbcs_1p08V_110C fast_rcwcs_1p32V_m40C sf_1p08V_m40C   fs_1p08V_m40C  fs_1p32V_110C
+==================== ============ =============== ================ ===================== ===================== =============== ============== =============
+tune_low             <= 2.3 GHz   1.578           1.462            1.276                 1.671                 1.585           1.65           1.439
+tune_high            >= 2.8 GHz   3.444           3.112            2.83                  3.743                 3.557           3.481          3.121
+swing                >= 300 mV    654.5           633.7            587.9                 788.4                 721             642.7          684.3
+startup_time         <= 20 ns     0.6403          1.075            0.8382                0.2575                0.6139          0.5969         0.7016
+startup_mode         >= 1         1               1                1                     1                     1               1              1
+duty                 45 to 55 %   51.58           50.79            49.74                 53.19                 53.05           49.38          49.27
+main_corners         3.99 to 4.01 4               4                4                     4                     4               4              4
+replica_stability    >= 45 deg    99.53           101.4            100.5                 93.33                 97.66           114.9          95.52
+replica_cm_stability >= 45 deg    53.88           64.83            63.18                 57.02                 58.21           53.78          60.82
+powerup_settles      <= 50 mV     1.152           0.4975           0.5426                0.567                 0.4075          1.515          0.7621
+powerup_servo        <= 5 mV      0.0038          0.2595           0.4287                0.0366                0.058           0.0372         0.1921
+vb2_headroom         >= 0.1 V     0.06113 MISSED  0.1756           0.05931 MISSED        0.4107                0.1481          0.08563 MISSED 0.3074
+m1_headroom          >= 0.2 V     0.2366          0.3101           0.3005                0.2459                0.2367          0.2447         0.3151
+tail_headroom        >= 0.18 V    0.1392 MISSED   0.2178           0.1516 MISSED         0.4049                0.1425 MISSED   0.2008         0.4009
+m1_saturation        >= 0.03 V    0.05937         0.08546          0.0832                0.06399               0.06037         0.06016        0.08748
+tail_saturation      >= 0.03 V    -0.01629 MISSED -0.002483 MISSED -0.0645 MISSED        0.2461                -0.01854 MISSED 0.04731        0.1842
+tail_tracking        <= 3 %       0.1488          0.1942           0.3165                0.1191                0.1547          0.137          0.1584
+opened_m2_on         >= 1 uA      9.668           16.32            13.4                  10.86                 10.64           9.041          14.5
+servo_stability      >= 45 deg    69.94           54.34            55.19                 71.04                 70.2            70.4           52.96
+bias_loop_crossings  <= 0         1 MISSED        0                1 MISSED              0                     1 MISSED        1 MISSED       0
+==================== ============ =============== ================ ===================== ===================== =============== ============== =============
+
+The replica bench exits 1 at the five corners with a miss. At 1.08 V the
+tail margin is short at every corner run but fs_1p08V_m40C (0.047 V), at
+fast_1p08V_110C by 0.033 V. At fs_1p08V_m40C
+vb2 is 0.086 V and the swing loop has no crossing; the review's figure of
+0.096 V for vb2 at fs_1p32V_110C is now 0.307 V. Each miss is in
+``signoff/pending`` under its row.
+
+2.2 Record on commit 011a485
 ----------------------------
 
 Run 2026-12-24 08:11 UTC on a clean clone of commit 011a485 (half-scale
@@ -209,7 +295,7 @@ slow_1p08V_m40C because the swing loop's gain stays below 1 there, as in
 CI (design note 7.3), and vb2_headroom at slow_rcbcs_1p08V_110C is not
 mended. Both stand in ``signoff/pending``.
 
-2.2 Record on commit 33fa5c1
+2.3 Record on commit 33fa5c1
 ----------------------------
 
 Run 2026-12-24 03:07 UTC, commit 33fa5c1 with no file under ``spice``,
@@ -244,7 +330,7 @@ bias_loop_crossings  <= 0         2 MISSED        0               1 MISSED      
 
 The blocks that stopped working or missed a row at a crossing in that run
 are listed below. The c2c and the divider were mended afterwards (section
-2.1).
+2.2).
 
 - The c2c (duty): at slow_1p08V_m40C and slow_rcbcs_1p08V_110C it gives 3
   and 6 clock cycles in the 12 ns measured at a tuning input of 1.0 V (ring
@@ -256,7 +342,7 @@ are listed below. The c2c and the divider were mended afterwards (section
 - vb2_headroom at slow_rcbcs_1p08V_110C (0.097 V) and the swing loop
   without gain (bias_loop_crossings, replica_stability) as at the CI corners.
 
-2.3 Trial of the target, replica at slow_rcbcs_1p08V_110C (not the record)
+2.4 Trial of the target, replica at slow_rcbcs_1p08V_110C (not the record)
 --------------------------------------------------------------------------
 
 Run 2026-12-24 01:02 UTC on commit d575321 with the uncommitted edits above,
@@ -280,6 +366,35 @@ bias_loop_crossings  <= 0      1 MISSED
 Both misses are at a tuning input of 1.0 V: vb2 fell to 0.093 V, and the
 swing loop's gain stayed below 1 at every frequency, as at typical
 (``signoff/pending``), so replica_stability is its margin at 0.2 V alone.
+
+2.5 Record of the poweron bench on commit be7948b
+-------------------------------------------------
+
+Run 2026-12-24 18:33 UTC in the working checkout of commit be7948b (the
+bias-ready gate and its power-on bench), with only ``signoff/pending``
+changed, in about 11 minutes::
+
+    make crossings CROSSING_BENCHES=poweron SWEEPS_JOBS=7 SWEEPS_DIR=build/sweeps_poweron
+
+The target passed: the ring runs in its intended mode 20 ns after the gate's
+enable at all seven corners. The figures below are those that the post
+script printed beside the row (design note 9.6 says what each is).
+
+===================== ======== ======== =========== ========= ========
+corner                enable   cm error servo error full      f
+===================== ======== ======== =========== ========= ========
+slow_1p08V_m40C       2.062 us 24.7 mV  0.24 mV     0.59 ns   3.16 GHz
+fast_1p08V_110C       1.394 us 82.2 mV  0.30 mV     1.32 ns   2.91 GHz
+slow_rcbcs_1p08V_110C 1.783 us 76.0 mV  0.80 mV     1.90 ns   2.54 GHz
+fast_rcwcs_1p32V_m40C 1.550 us 28.9 mV  0.53 mV     0.24 ns   3.46 GHz
+sf_1p08V_m40C         1.761 us 23.6 mV  0.36 mV     0.55 ns   3.28 GHz
+fs_1p08V_m40C         1.828 us 45.3 mV  0.20 mV     0.57 ns   3.25 GHz
+fs_1p32V_110C         1.504 us 81.4 mV  0.39 mV     0.99 ns   2.89 GHz
+===================== ======== ======== =========== ========= ========
+
+The same target on commit 99f5be4, with the first version of the bench,
+gave no value at slow_rcbcs_1p08V_110C and fast_rcwcs_1p32V_m40C (design
+note 9.6) and the row met at the other five.
 
 3 Step check
 ============

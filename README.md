@@ -6,19 +6,25 @@ each an NMOS pair loaded by two cascoded flipped active inductors (CASFAI),
 run near 2.5 GHz at a tuning input of 0.6 V. The tuning current sets the
 current I2 of every load's M2: a servo turns the cascode gates (`va`) until
 the mean of the eight loads' `y` nodes equals a reference load fed by the
-V2I. A half-scale replica of the load holds the swing by setting the tail
-current, and a slow loop holds the stage common mode, referenced to ground,
-through the M2 gates (`vb2`). A CML to CMOS buffer drives `clk_out`, and a
-static CML divide-by-4 clocks a SystemVerilog test-mode counter that a
+V2I. A half-scale replica of the load, on copies of the pair device and run
+switch, holds the swing by setting the tail current, and a slow loop holds
+the stage common mode through the M2 gates (`vb2`), referenced to VDD less
+the headroom of M1 (a follower biased from a narrow copy of M1). A
+bias-ready gate lets the ring's enable and start kick through only once the
+bias loops are alive and settled, so the ring also starts in its mode with
+`en` tied high through power-up. A CML to CMOS buffer drives `clk_out`, and
+a static CML divide-by-4 clocks a SystemVerilog test-mode counter that a
 production tester reads.
 
-This is the second cut of the circuit. The ring core is drawn
-(`layout/ring_core.tcl`) and passes DRC and LVS. The tuning and swing rows
-run on its extraction at every corner in `signoff/hanvoc_extracted.toml`,
-and on its schematic, with wire loads taken from the extraction, in
-`signoff/hanvoc.toml`, which also holds their mismatch samples and every
-other row. `signoff/pending` lists every row that is not met, with its
-figure, and every part not built yet.
+This is the third cut of the circuit. The ring core is drawn
+(`layout/ring_core.tcl`) and passes DRC and LVS in `signoff/ring_core.toml`.
+Every bench of `signoff/hanvoc.toml`, its mismatch samples included,
+simulates the ring core from its extraction, written with parallel fingers
+merged (`make layout-merged`), which signoff matches to the schematic. The
+ring benches start from the held ring's operating point and run the ring at
+a maximum step of a hundredth of its shortest period. `signoff/pending`
+lists every row that is not met, with its figure, and every part not built
+yet.
 
 ## 1 Block diagram
 
@@ -31,7 +37,10 @@ The signal path is drawn below.
  ring y nodes ──► ysum ──┘
  replica ──► tailg (tails of ring_core, 4)   replica ──► vb2 (M2 gates)
 
- en ────► ring_core ── stage 4 ──► c2c ─────────────► clk_out   (CMOS, 50 fF)
+ replica oc, vcm; ysum, yref ──► bias_ready ◄── en
+                                     └─► ring_en (ring_core, c2c and div4 biases)
+
+ ring_en ► ring_core ── stage 4 ──► c2c ─────────────► clk_out   (CMOS, 50 fF)
                     ── stage 2 ──► div4 ──► c2c ────► clk_div   (f/4, CMOS)
                     ── stages 1, 3 ──► dummy loads              │
  ref_clk, win[1:0], test_en, rst_n ──► test_counter ◄──────────┘ ──► code[11:0], done
@@ -102,9 +111,11 @@ failure is on `signoff/pending`.
 
 While designing, one bench runs at one corner with
 `make sim BENCH=tune CORNER=typ_1p20V_25C`. `make mismatch` (30 mismatch
-seeds of the tune bench) and `make crossings` (the shortest benches at the
-corner crossings of the specification's ranges) run outside CI, and their
-records are in `doc/sweeps.rst`.
+seeds of the tune bench), `make crossings` (the ring benches at seven
+corner crossings of the specification's ranges) and `make step-check` (tune
+and supply at half the maximum step) run outside CI, and their records are
+in the sweep record (`doc/sweeps.rst`). `make -f layout/layout.mk
+layout-coupling` prints the coupling capacitances inside the drawn loads.
 
 ## 4 Ports
 
@@ -116,7 +127,7 @@ levels at VDD.
 | `vdd`, `vss` | supply | 1.08 V to 1.32 V |
 | `ibias` | input | 50 uA into the pin, from a source at VDD |
 | `vtune` | input | tuning voltage, 0.2 V to 1.0 V, gate input |
-| `en` | input | ring enable, active high; while it is low the ring is held still and stays biased |
+| `en` | input | ring enable, active high; while it is low the ring is held still and stays biased. The ring starts once `en` is high and the bias loops are alive and settled, also with `en` tied high through power-up |
 | `test_en` | input | powers the divider and its buffer |
 | `clk_out` | output | ring clock, CMOS |
 | `clk_div` | output | ring clock divided by 4, to the test-mode logic |
