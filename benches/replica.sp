@@ -17,7 +17,7 @@ ven   en     0   0
 xbias ibias nbias pbias vref vdd 0 bias
 xv2i  vtune vref nbias pbias yref ix vdd 0 v2i
 xsrv  ysum yref ix va_amp va vbx pbias vdd 0 va_servo
-xrep  tailg tl_amp tl_in va vb2_amp vb2 vbx nbias pbias vdd 0 xrep.oc xrep.vcm replica
+xrep  tailg tl_amp tl_in va vb2_amp vb2 vbx nbias pbias vdd 0 replica
 xcore en tailg va vb2 vbx ysum p1 n1 p2 n2 p3 n3 p4 n4 vdd vsscore ring_core
 
 * The ring's tail current is its ground current less what its eight y sinks

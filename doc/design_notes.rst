@@ -787,8 +787,8 @@ the sign-off simulates. The schematics use ng and so leave out part of that
 fringe capacitance, but with their wire estimates they read 7 % slow at the
 top of tuning (3.36 GHz against 3.61 GHz extracted, typ_1p20V_25C).
 
-9.6 Power-on with en tied high: the bias-ready gate
----------------------------------------------------
+9.6 Power-on with en tied high: the bias-ready gate, taken out again
+--------------------------------------------------------------------
 
 The start kick fired only on a rising edge of en. With en tied high through
 a 1 us supply ramp the ring ran in a slow wrong mode at 0.8 us, then held
@@ -827,7 +827,7 @@ common mode referenced to VDD, vcm follows the supply down a ramp, so the
 review's supply term (VDD at least 0.15 V above vcm) cannot see a low
 supply.
 
-The second cut, the one committed, adds a liveness term: a PMOS pair
+The second cut (commits 99f5be4 and be7948b) adds a liveness term: a PMOS pair
 compares yref with vfl, about 15 mV made by one pbias unit in a kit rppd
 resistor, and two current comparisons follow it, each against one unit,
 the second on a device that matches the pair's loads so that both switch
@@ -882,9 +882,35 @@ its overshoot when the gate fired (oc 100 mV from vcm and ysum 7.6 mV from
 yref at enable): the windows held through the filter time while the loop
 swung through them. The ring still started in its mode.
 
-Not built: the ground-side supply term, the timeout that would set ready
-when a window never closes, the slow ramps, dips and ibias steps of V1 and
-V2, the logic's hold until ring_en (V6) and a bound on the gate's latency
-after the loops settle. They stand in ``signoff/pending`` under
-``poweron``. This is the second attempt at the gate; the row poweron_mode
-is met at the four CI corners.
+The clean-clone ``.ci/run`` of commit 7ec18fe, with the second cut in,
+ended SIGNOFF FAIL in 35 minutes, and the gate was taken out of the product
+again; its block, bench, script and tests stay in those two commits for the
+next attempt. Three of its failures concern the gate:
+
+- duty, typ_1p20V_25C sample 19: clk_out stayed at 1.19 V. At the held
+  ring's operating point c3, an output of the window on ysum against yref,
+  sat at 0.55 V, neither high nor low, so ready never rose and the ring
+  never ran. The window's 0.6 um wide sources and its pair do not hold
+  their edges against mismatch: the case of review row V3, which asked for
+  a timeout and larger window devices.
+- poweron, fast_1p32V_m40C: the first run, at a 5 ns maximum step, stopped
+  with "timestep too small" at 1.449 us, as the gate fired. The bench's
+  first version had stopped earlier, on the inputs being met, and passed.
+- chip, typ_1p20V_25C: no code came out (done stayed low, code 0 against
+  27.5 expected), while the ring ran at 2.75 GHz and divided by 4. The
+  cause was not found in this session (see below for the run without the
+  gate).
+
+The fourth failure was not the gate's: the planted fault ring_uncrossed
+was not caught, because since commit adac889 every bench simulates the ring
+core from its extraction and the patch changed only the schematic. The
+patch now drops the crossed return in the drawn core as well, and the
+fault rebuilds the layout and its extraction.
+
+Not built, then: the gate itself, with the ground-side supply term, the
+timeout when a window never closes, window devices that hold against
+mismatch, the slow ramps, dips and ibias steps of V1 and V2, the logic's
+hold until ring_en (V6) and a bound on the gate's latency after the loops
+settle. They stand in ``signoff/pending`` under ``poweron``. Two attempts
+at the gate are recorded here; with ``en`` tied high through power-up the
+ring's start is as in finding T6.

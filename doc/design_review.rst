@@ -12,7 +12,9 @@ the test or run that covers it. A review of the second cut on transistors
 found T1 to T9, and the third cut's change of the common-mode reference and
 enable path was reviewed before it was built (U rows). A gate that holds
 the ring until the bias is ready, asked for by T6, was reviewed after its
-first cut failed and before its second cut was built (V rows). A finding whose part is not built yet names
+first cut failed and before its second cut was built (V rows); the second
+cut failed in CI and is not in the product, so every V row names a part
+that is not built. A finding whose part is not built yet names
 that part and stands on the pending list. Rows of the first cut (R1 to S2)
 describe the first cut where the second cut has replaced a part.
 
@@ -390,13 +392,12 @@ describe the first cut where the second cut has replaced a part.
      - With en tied high through a supply ramp the kick fired on no edge: a
        wrong-mode wave, then a still ring that started from residue.
      - breaks start-up at power-on
-     - A bias-ready gate holds ring_en (en and ready) until the loops are
-       alive (yref above about 15 mV) and within their windows for about
-       15 ns; the kick fires on ring_en. A first cut without the liveness
-       term fired at 0.69 us of a 1 us ramp with VDD at 0.84 V (design note
-       9.6).
-     - ``poweron`` bench (row ``poweron_mode``) at every CI corner and in
-       ``make crossings``.
+     - Not in the product. A bias-ready gate was tried twice (design note
+       9.6): the first cut fired in the dead state of the loops; the second
+       met poweron_mode at nine corners but held the ring still in a
+       mismatch seed of the duty bench, and was taken out.
+     - None (pending, ``poweron``); the gate's bench is in commit
+       be7948b.
    * - T7
      - sf and fs at 1.08 V, -40 C and fs at 1.32 V, 110 C were not run.
      - hides failures
@@ -438,10 +439,8 @@ describe the first cut where the second cut has replaced a part.
        slow ramp, never re-fires after a supply dip, and a 10 ns ramp fires
        it before the loops settle.
      - breaks start-up at power-on
-     - The gate's liveness term clears its latch while the loops are dead
-       (V1). Slow ramps and dips are not run.
-     - ``poweron`` bench (1 us ramp); slow ramps and dips (pending,
-       ``poweron``).
+     - The gate is not in the product (design note 9.6).
+     - None (pending, ``poweron``).
    * - U4
      - The plan's row of at most 10 mV of common-mode move over supply
        cannot hold with a VDD-referenced common mode.
@@ -467,12 +466,10 @@ describe the first cut where the second cut has replaced a part.
        state through a dip to 0.3 V to 0.9 V and through ibias dropping and
        returning, so the loops return with ring_en already high and no kick.
      - breaks start-up at power-on
-     - Built: the liveness term clears the latch while it reads dead, and
-       reads dead with the bias lines empty or the pair starved. Its clear is
+     - In the second cut, taken out: the liveness term cleared the latch while it reads dead, and
+       read dead with the bias lines empty or the pair starved. Its clear was
        not filtered.
-     - ``poweron`` bench (1 us ramp from 0 V); ramps of 10 ns and 100 us,
-       dips to 0.6 V and 0.9 V and an ibias step are not run (pending,
-       ``poweron``).
+     - None: the gate is not in the product (pending, ``poweron``).
    * - V2
      - On a slow ramp (10 us to 10 ms) both windows and a liveness term can
        be met a little above the common mode, with M1 in triode and the stage
@@ -483,8 +480,7 @@ describe the first cut where the second cut has replaced a part.
        at every corner run, so that term cannot see a low supply. The term
        goes on the ground side: vcm above an NMOS Vgs plus a margin
        (design note 9.6).
-     - Not built; a DC sweep of the ready threshold at each corner is not run
-       (pending, ``poweron``).
+     - None: the gate is not in the product (pending, ``poweron``).
    * - V3
      - A window that never closes at some corner or seed (the servo at the
        top of tuning at ss, -40 C, 1.08 V; a 3-sigma offset of a small
@@ -493,42 +489,39 @@ describe the first cut where the second cut has replaced a part.
      - blocks the clock
      - A timeout that sets ready about 1 us after the liveness and supply
        terms hold; window inputs of 2 um2 or more; the PMOS window folded
-       into current-sink loads for headroom at the tuning floor.
-     - Not built: no timeout. The gate is ready at the held ring's operating
-       point at seven corners and ten seeds (design note 9.6); a block bench
-       over 30 seeds at -40 C and 110 C is not built (pending,
-       ``poweron``).
+       into current-sink loads for headroom at the tuning floor. The second
+       cut had none of these, and a mismatch seed of the duty bench held
+       the ring still (design note 9.6).
+     - None: the gate is not in the product (pending, ``poweron``).
    * - V4
      - The ring benches raise en from the held state; with the gate, a bench
        that raises en before ready times start-up from en while the ring
        starts at ready, and a held state whose loads carry another current
        than when running moves va at release.
      - misreads start-up, tune and duty
-     - The ring benches start from the held ring's operating point, where the
-       gate is already ready, so en and ring_en rise together. The ysum step
-       at release is not printed.
-     - Every ring bench reads its figures from en; the ysum step is pending
-       (``poweron``).
+     - In the second cut the ring benches started from the held ring's
+       operating point, where the gate was already ready, so en and ring_en rose together. The ysum step
+       at release was not printed.
+     - None: the gate is not in the product (pending, ``poweron``).
    * - V5
      - Counting the 20 ns from the loops being within 50 mV and 5 mV puts the
        filter time, its spread with rppd and temperature, and the ring's own
        start inside 20 ns.
      - misjudges a correct design
-     - The 20 ns counts from the rise of ring_en; the loops' errors at that
-       moment are printed (up to 100 mV and 7.6 mV at slow_1p08V_110C). The
-       latency after the loops settle is not bounded.
-     - ``poweron.mode_ok``, ``poweron.cm_error_mv``,
-       ``poweron.servo_error_mv``; the latency bound is pending
-       (``poweron``).
+     - Count the 20 ns from the rise of ring_en and print the loops' errors
+       at that moment, as the second cut's bench did (up to 100 mV and
+       7.6 mV at slow_1p08V_110C); bound the latency after the loops settle.
+     - None: the gate is not in the product (pending, ``poweron``).
    * - V6
      - With test_en high through power-up the reference window runs before
        the ring, and the divider's bias switching with ring_en can clock the
        logic on runt edges; switching the c2c and divider biases at the kick
        steps the supply current by about 3 mA.
      - corrupts test-mode codes; may disturb the kick
-     - The c2c and divider biases switch with ring_en, as they did with en;
-       the window counter's hold until ring_en is not built.
-     - None yet (pending, ``poweron``; the logic bench is not built).
+     - Hold the window counter until ring_en, brought into the ref_clk domain
+       through two flip-flops; the second cut switched the c2c and divider
+       biases with ring_en and had no such hold.
+     - None: the gate is not in the product (pending, ``poweron``).
    * - V7
      - Smaller cases: the gate's supply current (30 uA to 60 uA), the time
        from VDD and ibias in range to the first clock missing from the
@@ -540,5 +533,4 @@ describe the first cut where the second cut has replaced a part.
        to first clock; sf and fs in ``make crossings``; each run stops 40 ns
        after ring_en; liveness and supply terms from levels that in-range
        steps do not cross.
-     - sf and fs in ``make crossings`` (poweron at seven corners); the rest
-       pending (``poweron``).
+     - None: the gate is not in the product (pending, ``poweron``).

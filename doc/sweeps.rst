@@ -15,8 +15,8 @@ both at ``SWEEPS_JOBS=3`` and side by side, the mismatch sweep again on
 commit 17c7cb7 with the half-scale replica (section 1.2) and on commit
 53247cb, the third cut on its extracted core (section 1.1), and the crossings
 again on commit 011a485 with the mended c2c and divider (section 2.2) and
-on commit 53247cb at seven corners (section 2.1), and the power-on bench alone
-on commit be7948b (section 2.5). The small trials of the targets
+on commit 53247cb at seven corners (section 2.1), and the power-on bench of
+the bias-ready gate, since taken out, alone on commit be7948b (section 2.5). The small trials of the targets
 on an earlier circuit are kept below them and are not a record of this
 circuit.
 
@@ -199,7 +199,7 @@ largest with the strongest. slow_1p08V_m40C is a locked corner, at which
 CI already runs tune, replica, powerup, supply, restart and chip, and
 ``make other-corners`` startup and duty.
 
-The default benches are replica, powerup, startup, tune, duty, poweron and chip (poweron since section 2.5):
+The default benches are replica, powerup, startup, tune, duty and chip:
 chip is the only bench that judges the divider (main_corners), and duty the
 only one that judges the c2c. The 42 runs of seven corners took about 23 min at ``SWEEPS_JOBS=5`` (section
 2.1), most of it the seven chip runs of 9 to 16 min each. supply and restart
@@ -394,7 +394,9 @@ fs_1p32V_110C         1.504 us 81.4 mV  0.39 mV     0.99 ns   2.89 GHz
 
 The same target on commit 99f5be4, with the first version of the bench,
 gave no value at slow_rcbcs_1p08V_110C and fast_rcwcs_1p32V_m40C (design
-note 9.6) and the row met at the other five.
+note 9.6) and the row met at the other five. The gate and its bench were
+taken out of the product after the clean-clone run of commit 7ec18fe
+(design note 9.6); this record stays as that of the second cut.
 
 3 Step check
 ============

@@ -12,33 +12,27 @@
 XBIAS ibias nbias pbias vref vdd vss bias
 XV2I  vtune vref nbias pbias yref ix vdd vss v2i
 XSRV  ysum yref ix va va vbx pbias vdd vss va_servo
-
-* The replica's oc and vcm are named xrep.oc and xrep.vcm here, so that the
-* benches probe them under the names they had inside the replica.
-XREP  tailg tl tl va vb2 vb2 vbx nbias pbias vdd vss xrep.oc xrep.vcm replica
+XREP  tailg tl tl va vb2 vb2 vbx nbias pbias vdd vss replica
 
 * ------------------------------------------------------------------------------
 * Ring
 * ------------------------------------------------------------------------------
 
-* The ring is held until the bias loops have settled, and its start kick
-* fires on ring_en, so that it also fires with en tied high through power-up.
-XRDY  xrep.oc xrep.vcm ysum yref en ring_en nbias pbias vdd vss bias_ready
-XCORE ring_en tailg va vb2 vbx ysum p1 n1 p2 n2 p3 n3 p4 n4 vdd vss ring_core
+XCORE en tailg va vb2 vbx ysum p1 n1 p2 n2 p3 n3 p4 n4 vdd vss ring_core
 
 * ------------------------------------------------------------------------------
 * Clock output
 * ------------------------------------------------------------------------------
 
 * The c2c's duty loop oscillates by itself with no input, so its bias is
-* switched off with ring_en and clk_out then rests high. The bias has a diode of
+* switched off with en and clk_out then rests high. The bias has a diode of
 * its own: switching the c2c's mirrors onto nbias at enable dipped nbias by
 * 0.12 V, and the replica loops that hang from it stopped the ring.
-XENI enb   ring_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XENP enb   ring_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XEBS nbout pbias   vdd vdd sg13_lv_pmos w=8u l=1u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XEBD nbout nbout   vss vss sg13_lv_nmos w=4u l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-XESG nbout enb     vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XENI enb   en    vss   vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XENP enb   en    vdd   vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XEBS nbout pbias vdd   vdd sg13_lv_pmos w=8u l=1u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XEBD nbout nbout vss   vss sg13_lv_nmos w=4u l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XESG nbout enb   vss   vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 XOUT p4 n4 clk_out nbout vdd vss c2c
 
@@ -46,15 +40,15 @@ XOUT p4 n4 clk_out nbout vdd vss c2c
 * Test-mode divider, powered by test_en while the ring runs
 * ------------------------------------------------------------------------------
 
-* dvn = not (test_en and ring_en) holds the divider bias off, because with the
+* dvn = not (test_en and en) holds the divider bias off, because with the
 * ring held the divider's c2c would oscillate by itself and clock the logic
-XTNA dvn   test_en dvm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XTNB dvm   ring_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XTPA dvn   test_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XTPB dvn   ring_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XTBS nbdiv pbias   vdd vdd sg13_lv_pmos w=8u l=1u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XTBD nbdiv nbdiv   vss vss sg13_lv_nmos w=4u l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-XTSG nbdiv dvn     vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XTNA dvn   test_en dvm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTNB dvm   en      vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTPA dvn   test_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTPB dvn   en      vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTBS nbdiv pbias vdd   vdd sg13_lv_pmos w=8u l=1u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XTBD nbdiv nbdiv vss   vss sg13_lv_nmos w=4u l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XTSG nbdiv dvn   vss   vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 XDIV p2 n2 dq dqn nbdiv vdd vss div4
 XDOUT dq dqn clk_div nbdiv vdd vss c2c
@@ -89,8 +83,5 @@ cw_dvn   dvn   vss 2f
 cw_dvm   dvm   vss 1f
 cw_dq    dq    vss 3f
 cw_dqn   dqn   vss 3f
-cw_oc    xrep.oc  vss 5f
-cw_vcm   xrep.vcm vss 5f
-cw_ren   ring_en  vss 15f
 
 .ends hanvoc

@@ -5,10 +5,9 @@
 
 * The amplifier outputs (tl_amp, vb2_amp) and the nodes they drive (tl_in,
 * vb2) are separate ports so that a loop-gain probe can sit between them. The
-* top level joins each pair. oc and vcm, the closed load's output and its
-* reference, are ports for the bias ready detector.
+* top level joins each pair.
 
-.subckt replica tailg tl_amp tl_in va vb2_amp vb2 vbx nbias pbias vdd vss oc vcm
+.subckt replica tailg tl_amp tl_in va vb2_amp vb2 vbx nbias pbias vdd vss
 
 * ------------------------------------------------------------------------------
 * Replica loads, half scale, sinks copy the ring tail

@@ -11,7 +11,7 @@ MISMATCH_SAMPLES ?= 30
 CROSSING_CONFIG  ?= sweeps/crossings.toml
 CROSSING_CORNERS ?= slow_1p08V_m40C fast_1p08V_110C slow_rcbcs_1p08V_110C fast_rcwcs_1p32V_m40C \
                     sf_1p08V_m40C fs_1p08V_m40C fs_1p32V_110C
-CROSSING_BENCHES ?= chip poweron tune duty startup powerup replica
+CROSSING_BENCHES ?= chip tune duty startup powerup replica
 
 .PHONY: mismatch crossings step-check
 

@@ -9,10 +9,8 @@ the mean of the eight loads' `y` nodes equals a reference load fed by the
 V2I. A half-scale replica of the load, on copies of the pair device and run
 switch, holds the swing by setting the tail current, and a slow loop holds
 the stage common mode through the M2 gates (`vb2`), referenced to VDD less
-the headroom of M1 (a follower biased from a narrow copy of M1). A
-bias-ready gate lets the ring's enable and start kick through only once the
-bias loops are alive and settled, so the ring also starts in its mode with
-`en` tied high through power-up. A CML to CMOS buffer drives `clk_out`, and
+the headroom of M1 (a follower biased from a narrow copy of M1). A CML to
+CMOS buffer drives `clk_out`, and
 a static CML divide-by-4 clocks a SystemVerilog test-mode counter that a
 production tester reads.
 
@@ -37,10 +35,7 @@ The signal path is drawn below.
  ring y nodes ──► ysum ──┘
  replica ──► tailg (tails of ring_core, 4)   replica ──► vb2 (M2 gates)
 
- replica oc, vcm; ysum, yref ──► bias_ready ◄── en
-                                     └─► ring_en (ring_core, c2c and div4 biases)
-
- ring_en ► ring_core ── stage 4 ──► c2c ─────────────► clk_out   (CMOS, 50 fF)
+ en ────► ring_core ── stage 4 ──► c2c ─────────────► clk_out   (CMOS, 50 fF)
                     ── stage 2 ──► div4 ──► c2c ────► clk_div   (f/4, CMOS)
                     ── stages 1, 3 ──► dummy loads              │
  ref_clk, win[1:0], test_en, rst_n ──► test_counter ◄──────────┘ ──► code[11:0], done
@@ -127,7 +122,7 @@ levels at VDD.
 | `vdd`, `vss` | supply | 1.08 V to 1.32 V |
 | `ibias` | input | 50 uA into the pin, from a source at VDD |
 | `vtune` | input | tuning voltage, 0.2 V to 1.0 V, gate input |
-| `en` | input | ring enable, active high; while it is low the ring is held still and stays biased. The ring starts once `en` is high and the bias loops are alive and settled, also with `en` tied high through power-up |
+| `en` | input | ring enable, active high; while it is low the ring is held still and stays biased. The start kick fires on its rising edge: raise `en` after VDD and `ibias` are in range and the bias has settled (the powerup bench reads it settled 4 us after a 0.2 us ramp); with `en` tied high through power-up the ring may start late or in a wrong mode (pending) |
 | `test_en` | input | powers the divider and its buffer |
 | `clk_out` | output | ring clock, CMOS |
 | `clk_div` | output | ring clock divided by 4, to the test-mode logic |
