@@ -34,8 +34,10 @@ cload clk_out 0 50f
 * 5 ns + k 10 ns and rst_n is released at 13 ns: the clear leaves the ref_clk
 * domain on the second edge after the release, the first window (discarded
 * by the logic) opens on the third, and the counted window opens about 200 ns
-* after the release, once the ring has settled; the code is out about 410 ns
-* after the release.
+* after the release, once the ring has settled. done rises at 415 ns,
+* 425 ns or 435 ns, by the ring's frequency and the phase of clk_div against
+* ref_clk (an Icarus run of the logic alone, 2.0 GHz to 4.0 GHz and 31
+* phases each: 435 ns at 2.8 GHz and below), so the code is read at 448 ns.
 vref  refsrc 0   pulse(0 {vdd} 5n 20p 20p 4.98n 10n)
 rref  refsrc ref_clk 50
 vrst  rstsrc 0   pwl(0 0 13n 0 13.02n {vdd})
@@ -72,8 +74,8 @@ cclk  clk_div 0 5f
 set wr_singlescale
 set wr_vecnames
 save vdd xdut.p4 xdut.n4 clk_div done c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11
-let tstop = 425n
-let tread = 423n
+let tstop = 450n
+let tread = 448n
 tran $&tmax $&tstop 0 $&tmax
 let vhalf = mean(v(vdd)) / 2
 

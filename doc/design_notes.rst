@@ -897,11 +897,11 @@ next attempt. Three of its failures concern the gate:
   with "timestep too small" at 1.449 us, as the gate fired. The bench's
   first version had stopped earlier, on the inputs being met, and passed.
 - chip, typ_1p20V_25C: no code came out (done stayed low, code 0 against
-  27.5 expected), while the ring ran at 2.75 GHz and divided by 4. The
-  cause was not found in this session (see below for the run without the
-  gate).
+  27.5 expected), while the ring ran at 2.75 GHz and divided by 4. This one
+  was not the gate's: the same bench on commit 53247cb, without the gate,
+  gave the same (design note 9.7).
 
-The fourth failure was not the gate's: the planted fault ring_uncrossed
+The fourth failure was not the gate's either: the planted fault ring_uncrossed
 was not caught, because since commit adac889 every bench simulates the ring
 core from its extraction and the patch changed only the schematic. The
 patch now drops the crossed return in the drawn core as well, and the
@@ -914,3 +914,20 @@ hold until ring_en (V6) and a bound on the gate's latency after the loops
 settle. They stand in ``signoff/pending`` under ``poweron``. Two attempts
 at the gate are recorded here; with ``en`` tied high through power-up the
 ring's start is as in finding T6.
+
+9.7 The chip bench read the code too early
+------------------------------------------
+
+Since the benches start from the held ring's operating point (design note
+9.1), the chip bench ends at 425 ns and reads the code at 423 ns. At
+typ_1p20V_25C, with the extracted core at 2.75 GHz, done had not risen by
+then, and the code read 0 (signoff sim of the chip bench on commit 53247cb,
+and the clean-clone run of 7ec18fe); at fast_1p32V_m40C, 3.23 GHz, it read
+32 against 32.25. An Icarus run of the logic alone, with clk_div from 2.0
+GHz to 4.0 GHz of ring frequency at 31 phases each against ref_clk and
+rst_n released at 13 ns as in the bench, puts the rise of done at 415 ns,
+425 ns or 435 ns: a window closes on a ref_clk edge, and the acknowledge
+from the cclk domain takes one or two more edges by the phase. The bench
+now runs to 450 ns and reads at 448 ns. The figure of the fixed bench comes
+from the clean-clone run named in the README.
+
