@@ -213,3 +213,61 @@ The clean-clone ``.ci/run`` of commit bae454b (the same circuit and benches
 as 79d4619, with the pending list of that run) took 21.3 minutes (1276 s),
 the hanvoc rows 1223 s of it, and gave the same figures. Its bench times
 were not read.
+
+The clean-clone ``.ci/run`` of commit ecf4bdc (third cut: every bench on the
+ring core's merged-finger extraction, the ring benches from the held ring's
+operating point at a 2 ps maximum step, 3 ps in the chip bench, which now
+runs to 450 ns) took 29.3 minutes (1759 s), inside the 30 minutes aimed at.
+The hanvoc rows took 1628 s and the planted fault 111 s; ``ring_core.toml``
+(DRC, LVS, extraction, three rows and its fault, about 5 minutes) and
+``make other-corners`` ran beside them. The bench times below come from the
+run folders' file times in that run, with eight runs sharing the eight
+cores. The chip run at fast_1p32V_m40C took 1646 s, 27.4 minutes of the 30
+minute time-out that signoff allows; the four chip runs took 1187 s to
+1646 s. That margin is thin: a slower machine or a longer chip run would
+time out, and the sign-off would fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Sum of run times
+     - Longest run
+   * - chip
+     - 4
+     - 5469 s
+     - 1646 s
+   * - duty
+     - 20
+     - 1639 s
+     - 95 s
+   * - tune
+     - 14
+     - 1279 s
+     - 107 s
+   * - supply
+     - 4
+     - 880 s
+     - 226 s
+   * - current
+     - 1
+     - 879 s
+     - 879 s
+   * - startup
+     - 10
+     - 769 s
+     - 89 s
+   * - restart
+     - 4
+     - 391 s
+     - 100 s
+   * - replica, powerup
+     - 8
+     - 61 s
+     - 14 s
+
+The clean-clone run of commit 7ec18fe before it, with the bias-ready gate
+of design note 9.6 and its power-on bench at four corners, took 34.9
+minutes and ended SIGNOFF FAIL; its bench times were not read.
+

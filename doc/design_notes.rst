@@ -928,6 +928,6 @@ GHz to 4.0 GHz of ring frequency at 31 phases each against ref_clk and
 rst_n released at 13 ns as in the bench, puts the rise of done at 415 ns,
 425 ns or 435 ns: a window closes on a ref_clk edge, and the acknowledge
 from the cclk domain takes one or two more edges by the phase. The bench
-now runs to 450 ns and reads at 448 ns. The figure of the fixed bench comes
-from the clean-clone run named in the README.
+now runs to 450 ns and reads at 448 ns. In the clean-clone run of commit
+ecf4bdc it read 28 against 27.48 expected (0.52 counts) at typ_1p20V_25C.
 

@@ -47,45 +47,48 @@ script from the kit's device generators.
 
 ## 2 Results
 
-The clean-clone `bash .ci/run` of commit 79d4619 (2026-12-24, 14 minutes)
-gave the figures below. Each is the worst over the corners run (over the ten
-or twenty typical mismatch samples for a sampled row). The schematic figures
-come from `signoff/hanvoc.toml`, with the drawn core's wire loads, and the
-extracted figures from `signoff/hanvoc_extracted.toml`, on the ring core
-extracted for capacitance. The startup and duty figures at the other three
-corners come from `make other-corners` in the same run. The clean-clone
-run of commit bae454b, with the same circuit and benches, gave the same
-figures in 21 minutes.
+The clean-clone `bash .ci/run` of commit ecf4bdc (2026-12-24, 29.3 minutes
+on 8 cores) ended SIGNOFF OPEN for `signoff/hanvoc.toml`, with every failure
+on `signoff/pending`, and SIGNOFF PASS for `signoff/ring_core.toml`. It gave
+the figures below. Each is the worst over the corners run (over the ten or
+twenty typical mismatch samples for a sampled row), and every one comes from
+benches that simulate the ring core from its extraction and the other blocks
+from their schematics. The startup and duty figures at the other three
+corners come from `make other-corners` in the same run. Later commits
+change only documentation and the wording of one pending row.
 
-| row | limit | figure | corner | source |
-|---|---|---|---|---|
-| tune_low | at most 2.3 GHz | 1.372 GHz | typ_1p20V_25C, 10 samples (1.547 GHz at slow_1p08V_m40C) | schematic |
-| tune_high | at least 2.8 GHz | 3.150 GHz | typ_1p20V_25C, 10 samples (2.939 GHz at slow_1p08V_110C) | schematic |
-| swing | at least 300 mV | 330 mV | slow_1p08V_m40C | schematic |
-| tune_low | at most 2.3 GHz | 1.56 GHz, 1.61 GHz; no value at the slow corners (missed) | typ, fast | extracted |
-| tune_high | at least 2.8 GHz | 3.69 GHz, 3.87 GHz; the ring holds still at 1.0 V at the slow corners (missed) | typ, fast | extracted |
-| swing | at least 300 mV | 638 mV, 624 mV; no value at the slow corners (missed) | typ, fast | extracted |
-| startup_time | at most 20 ns | 1.13 ns | typ_1p20V_25C, 10 samples (0.64 ns to 1.30 ns at the other corners) | schematic |
-| startup_mode | 1 | 1 | every corner | schematic |
-| supply_shift | at most 8 % | 15.07 % (missed); 6.56 % at typical | slow_1p08V_m40C | schematic |
-| duty | 45 % to 55 % | 49.35 % to 50.61 % | typ_1p20V_25C, 20 samples (49.1 % to 51.6 % at the other corners) | schematic |
-| current | at most 14 mA | 13.07 mA | typ_1p20V_25C | schematic |
-| code | at most 1 count | 0.56 counts | typ_1p20V_25C | schematic and logic |
-| main_typical | 2.3 GHz to 2.8 GHz | 2.444 GHz | typ_1p20V_25C | schematic |
-| main_corners | 3.99 to 4.01 | 4.0000 to 4.0001 | every corner | schematic |
-| replica_stability | at least 45 deg | no value at slow_1p08V_m40C (missed); 93 deg to 126 deg elsewhere | every corner | schematic |
-| replica_cm_stability | at least 45 deg | 62.6 deg | fast_1p32V_m40C | schematic |
+| row | limit | figure | corner |
+|---|---|---|---|
+| tune_low | at most 2.3 GHz | 1.651 GHz (1.505 GHz to 1.651 GHz over the samples) | typ_1p20V_25C, 10 samples |
+| tune_high | at least 2.8 GHz | 3.508 GHz (3.508 GHz to 3.688 GHz over the samples) | typ_1p20V_25C, 10 samples |
+| swing | at least 300 mV | 646 mV (646 mV to 713 mV) | slow_1p08V_110C |
+| startup_time | at most 20 ns | 1.03 ns; 0.85 ns to 1.34 ns at the other corners | typ_1p20V_25C, 10 samples |
+| startup_mode | 1 | 1 | every corner |
+| supply_shift | at most 8 % | 7.77 % (2.12 % to 7.77 %) | slow_1p08V_110C |
+| duty | 45 % to 55 % | 49.38 % to 50.59 %; 49.1 % to 51.8 % at the other corners | typ_1p20V_25C, 20 samples |
+| current | at most 14 mA | 13.80 mA | typ_1p20V_25C |
+| code | at most 1 count | 0.52 counts | typ_1p20V_25C |
+| main_typical | 2.3 GHz to 2.8 GHz | 2.748 GHz | typ_1p20V_25C |
+| main_corners | 3.99 to 4.01 | 4.0000 | every corner |
+| replica_stability | at least 45 deg | 93.1 deg to 102.2 deg | every corner |
+| replica_cm_stability | at least 45 deg | 53.9 deg | slow_1p08V_m40C |
 
-The project's own rows gave: powerup_settles 1.17 mV, powerup_servo 0.55
-mV, vb2_headroom 0.132 V, m1_headroom 0.208 V, tail_headroom 0.209 V,
-opened_m2_on 9.2 uA, servo_stability 62.8 deg, restart_mode 1 and
-restart_stop 0.42 mV, all met; bias_loop_crossings 2 and i2_supply 8.6 %
-were missed. The model, logic and flow rows have no bench yet. The planted
-fault `ring_uncrossed` was caught. In the same run `signoff/ring_core.toml`
-passed DRC, LVS, extraction (999 fF of wiring), its three rows on the core
-alone at fixed typical bias (2.98 GHz, 491 mV, 44.5 deg between stages) and
-the planted layout fault `layout_uncrossed`. Every miss stands on
-`signoff/pending` with its reason.
+The project's own rows gave: powerup_settles 1.15 mV, powerup_servo 0.56 mV,
+m1_headroom 0.237 V, m1_saturation 0.059 V, tail_tracking 0.19 %,
+opened_m2_on 9.7 uA, servo_stability 61.2 deg, restart_mode 1 and
+restart_stop 0.29 mV, all met. Missed, and on the pending list with the
+reasons of design note 9.3: vb2_headroom 0.053 V, tail_headroom 0.139 V,
+tail_saturation -0.071 V and bias_loop_crossings 1, all at the top of
+tuning at the slow corners, and i2_supply 6.0 %. The model, logic and flow
+rows have no bench yet. The planted fault `ring_uncrossed` was caught
+(startup_mode 0 in all ten samples). In the same run
+`signoff/ring_core.toml` passed DRC, LVS, extraction (1232 fF of wiring),
+its three rows on the core alone at fixed typical bias (2.82 GHz, 472 mV,
+44.7 deg between stages) and the planted layout fault `layout_uncrossed`.
+
+With `en` tied high through power-up the ring's start is not assured: a
+gate that fires the start kick once the bias is ready was built and taken
+out again (design note 9.6), and stands on the pending list.
 
 ## 3 Set-up
 
