@@ -14,7 +14,8 @@ enable path was reviewed before it was built (U rows). A gate that holds
 the ring until the bias is ready, asked for by T6, was reviewed after its
 first cut failed and before its second cut was built (V rows); the second
 cut failed in CI and is not in the product, so every V row names a part
-that is not built. A finding whose part is not built yet names
+that is not built. A power-up run that read every bias node at enable
+found D1. A finding whose part is not built yet names
 that part and stands on the pending list. Rows of the first cut (R1 to S2)
 describe the first cut where the second cut has replaced a part.
 
@@ -534,3 +535,10 @@ describe the first cut where the second cut has replaced a part.
        after ring_en; liveness and supply terms from levels that in-range
        steps do not cross.
      - None: the gate is not in the product (pending, ``poweron``).
+   * - D1
+     - The ports table called the bias settled 4 us after the ramp, with
+       vref still settling.
+     - misleads users
+     - The en row limits the claim to the bias loops and says vref
+       settles later.
+     - None: powerup does not read vref.

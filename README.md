@@ -125,7 +125,7 @@ levels at VDD.
 | `vdd`, `vss` | supply | 1.08 V to 1.32 V |
 | `ibias` | input | 50 uA into the pin, from a source at VDD |
 | `vtune` | input | tuning voltage, 0.2 V to 1.0 V, gate input |
-| `en` | input | ring enable, active high; while it is low the ring is held still and stays biased. The start kick fires on its rising edge: raise `en` after VDD and `ibias` are in range and the bias has settled (the powerup bench reads it settled 4 us after a 0.2 us ramp); with `en` tied high through power-up the ring may start late or in a wrong mode (pending) |
+| `en` | input | ring enable, active high; while it is low the ring is held still and stays biased. The start kick fires on its rising edge: raise `en` after VDD and `ibias` are in range and the bias has settled. The bias loops read settled 4 us after a 0.2 us ramp (powerup bench), but `vref`, the V2I's reference, settles through its filter (0.36 Mohm and 7.4 pF, a time constant of 2.7 us), more slowly at the slow corners, so the frequency at a given tuning input still moves after that and a frequency or code read then is not the final one. With `en` tied high through power-up the ring may start late or in a wrong mode (pending) |
 | `test_en` | input | powers the divider and its buffer |
 | `clk_out` | output | ring clock, CMOS |
 | `clk_div` | output | ring clock divided by 4, to the test-mode logic |
