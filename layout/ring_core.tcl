@@ -584,6 +584,15 @@ proc stage_cell {} {
     set stage(run) [gate_line switch $c $y -1 $run_line $c]
     set ytail [expr {$y - 1.5}]
 
+    # substrate tie left of the switch, on the vss line: without it the
+    # lower switch and the hold pair lie over 20 um from the loads' ties and
+    # the stage's bottom tie, and every part of N+Activ must lie within 20 um
+    # of a substrate tie (SG13G2 Layout Rules, section 7.2 Latch-up, LU.b)
+    set xt [expr {$c - [half_width switch] - 1.0}]
+    tie psd 0.3 $xt $y
+    hwire metal3 0 $xt $y
+    via 3 $vss_line $y
+
     # hold pair: outp and outn to tail
     set y [expr {$y - [extent switch] - 0.5 - [extent hold_row]}]
     place stage_hold $c $y
