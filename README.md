@@ -47,15 +47,16 @@ script from the kit's device generators.
 
 ## 2 Results
 
-The clean-clone `bash .ci/run` of commit ecf4bdc (2026-12-24, 29.3 minutes
-on 8 cores) ended SIGNOFF OPEN for `signoff/hanvoc.toml`, with every failure
-on `signoff/pending`, and SIGNOFF PASS for `signoff/ring_core.toml`. It gave
+The clean-clone `bash .ci/run` of commit e39be6f (2026-12-26, 41.4
+minutes on 8 cores, over the 30 minutes aimed at) ended SIGNOFF OPEN for
+`signoff/hanvoc.toml`, with every failure on `signoff/pending`, and SIGNOFF
+PASS for `signoff/ring_core.toml`. It gave
 the figures below. Each is the worst over the corners run (over the ten or
 twenty typical mismatch samples for a sampled row), and every one comes from
 benches that simulate the ring core from its extraction and the other blocks
 from their schematics. The startup and duty figures at the other three
 corners come from `make other-corners` in the same run. Later commits
-change only documentation and the wording of one pending row.
+change only documentation.
 
 | row | limit | figure | corner |
 |---|---|---|---|
@@ -82,7 +83,7 @@ tail_saturation -0.071 V and bias_loop_crossings 1, all at the top of
 tuning at the slow corners, and i2_supply 6.0 %. The model, logic and flow
 rows have no bench yet. The planted fault `ring_uncrossed` was caught
 (startup_mode 0 in all ten samples). In the same run
-`signoff/ring_core.toml` passed DRC, LVS, extraction (1232 fF of wiring),
+`signoff/ring_core.toml` passed DRC, LVS, extraction (1233 fF of wiring),
 its three rows on the core alone at fixed typical bias (2.82 GHz, 472 mV,
 44.7 deg between stages) and the planted layout fault `layout_uncrossed`.
 
